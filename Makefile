@@ -1,0 +1,45 @@
+# sisterpairdriver build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+export PDK := ihp-sg13g2
+export PDK_ROOT
+
+.PHONY: all netlists venv test signoff bench-times clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; exit 1; }
+
+venv: $(VENV)/done
+
+# Python environment for the measurement and its tests
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: netlists venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists venv
+	signoff run signoff/sisterpairdriver.toml
+
+clean:
+	rm -rf build
+
+bench-times:
+	python3 scripts/bench_times.py

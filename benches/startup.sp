@@ -1,0 +1,58 @@
+enable start-up and quiescent current
+* en rises at 100 ns with range_hi high, range_hi falls at 3 us. A second
+* run repeats the high range with no reference current.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/sisterpairdriver.sp
+.include $ROOT/benches/rig.sp
+ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
+vrange range_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vsrc_p src_p 0 0
+vsrc_n src_n 0 0
+.options method=gear reltol=1e-4
+.save i(vvdd) v(en) l.xdut.xdat.lp1a#branch l.xdut.xdat.lp2a#branch
+.control
+set num_threads=1
+tran 1n 4.5u 0 2n
+
+* final currents, high and low range
+let idd = -i(vvdd)
+meas tran iq_high avg idd from=2.9u to=3u
+meas tran iq_low avg idd from=4.4u to=4.5u
+let iq_high_ma = iq_high*1000
+let iq_low_ma = iq_low*1000
+
+* settling: last exit from the 2% band around the final high-range current
+let upper = iq_high*1.02
+let lower = iq_high*0.98
+meas tran t_upper when idd=upper cross=last from=100n to=3u
+meas tran t_lower when idd=lower cross=last from=100n to=3u
+let t_settle = t_lower
+if t_upper > t_lower
+  let t_settle = t_upper
+end
+let settle_us = (t_settle-100n)*1e6
+
+* enable surge
+meas tran ipeak max idd from=100n to=3u
+let ipeak_enable_ma = ipeak*1000
+
+* core idle per device, pair 1 in both ranges and pair 2 off in the low range
+let idev1 = -l.xdut.xdat.lp1a#branch
+let idev2 = -l.xdut.xdat.lp2a#branch
+meas tran idev_high avg idev1 from=2.9u to=3u
+meas tran idev_low avg idev1 from=4.4u to=4.5u
+meas tran idev_off avg idev2 from=4.4u to=4.5u
+let idev_high_ma = idev_high*1000
+let idev_low_ma = idev_low*1000
+let idev_off_ma = idev_off*1000
+print iq_high_ma iq_low_ma settle_us ipeak_enable_ma idev_high_ma idev_low_ma idev_off_ma
+
+* no reference current
+alter iiref dc=0
+tran 1n 3u 0 2n
+let idd0 = -i(vvdd)
+meas tran iq_noref avg idd0 from=2.9u to=3u
+let iq_noref_ma = iq_noref*1000
+print iq_noref_ma
+.endc
+.end

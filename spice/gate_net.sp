@@ -1,0 +1,40 @@
+* Gate network
+.subckt gate_net pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b vss
+* coil comes from spice/coil.sp, included by the bench or the level above
+
+* coupling capacitors, one per gate
+xc1a pre_p g1a cap_cmim w=65u l=65u m=1 $ 6.4 pF: 94% of the drain swing reaches the gate
+xc1b pre_n g1b cap_cmim w=65u l=65u m=1
+xc2a pre_p g2a cap_cmim w=65u l=65u m=1
+xc2b pre_n g2b cap_cmim w=65u l=65u m=1
+xc3a pre_p g3a cap_cmim w=65u l=65u m=1
+xc3b pre_n g3b cap_cmim w=65u l=65u m=1
+xc4a pre_p g4a cap_cmim w=65u l=65u m=1
+xc4b pre_n g4b cap_cmim w=65u l=65u m=1
+
+* gate coils, antiphase pairs
+xl1a g1a j41 coil l=11n $ with the 10 nH drain coil, tunes the preamp load to 2.45 GHz
+xl4b g4b j41 coil l=11n
+xl1b g1b j12 coil l=11n
+xl2a g2a j12 coil l=11n
+xl2b g2b j23 coil l=11n
+xl3a g3a j23 coil l=11n
+xl3b g3b j34 coil l=11n
+xl4a g4a j34 coil l=11n
+
+* junction bias resistors
+xr41 vg j41 vss rsil w=1u l=284u b=0 m=1 $ 2 kohm: isolates the bias amplifier
+xr12 vg j12 vss rsil w=1u l=284u b=0 m=1
+xr23 vg j23 vss rsil w=1u l=284u b=0 m=1
+xr34 vg j34 vss rsil w=1u l=284u b=0 m=1
+
+* wire estimates
+cw1a g1a vss 20f $ gate net wiring, until extraction
+cw1b g1b vss 20f
+cw2a g2a vss 20f
+cw2b g2b vss 20f
+cw3a g3a vss 20f
+cw3b g3b vss 20f
+cw4a g4a vss 20f
+cw4b g4b vss 20f
+.ends gate_net

@@ -1,0 +1,37 @@
+* sisterpairdriver top level
+.include $ROOT/spice/coil.sp
+.include $ROOT/spice/ctrl.sp
+.include $ROOT/spice/gate_net.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/dat.sp
+.include $ROOT/spice/xnode.sp
+.include $ROOT/spice/ring.sp
+.include $ROOT/spice/decap.sp
+
+.subckt sisterpairdriver rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss
+
+* control
+xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
+
+* bias
+xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
+xamp vrep vref vg bias_en ib vdd vss opamp
+
+* preamp and its centre-tapped load
+xpre rfin_p rfin_n pre_p pre_n ipre vdd vss preamp
+xload pre_p pre_n vdd coil_ct l=10n
+
+* gate network
+xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b vss gate_net
+
+* core and its passives
+xcore g1a g1b g2a g2b g3a g3b g4a g4b
++ d1a d1b d2a d2b d3a d3b d4a d4b
++ x1a x1b x2a x2b x3a x3b x4a x4b
++ c12 c23 c34 c41
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss core
+xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
+xring c12 c23 c34 c41 vss ring
+xdat d1a d1b d2a d2b d3a d3b d4a d4b vdd rfout_p rfout_n dat
+xdecap vdd vss decap
+.ends sisterpairdriver

@@ -1,0 +1,188 @@
+# Stepped-power measurement tests
+import csv
+import math
+import shutil
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from conftest import CASES, SWAPPED, deck_params, run_deck, run_pstep
+from sisterpairdriver.pstep import MeasurementError, find_holds
+
+# Tanh stage, normalised
+# For y = vs*tanh(g*x/vs) and x = X*sin(theta), the fundamental amplitude of y
+# is vs*F(u), with u = g*X/vs and F(u) = (1/pi) * integral from 0 to 2*pi of
+# tanh(u*sin(theta))*sin(theta) d(theta), the first Fourier sine coefficient.
+# The midpoint sum over an even grid of one period converges fast for this
+# smooth periodic integrand.
+THETA = (np.arange(4096) + 0.5) * 2 * np.pi / 4096
+
+
+def fundamental(u):
+    return 2 * np.mean(np.tanh(u * np.sin(THETA)) * np.sin(THETA))
+
+
+def compression_u():
+    """Drive u at which the fundamental gain has fallen by 1 dB."""
+    return brentq(lambda u: fundamental(u) / u - 10 ** (-1 / 20), 1e-3, 10)
+
+
+def expected(params, name):
+    """Analytic figures of one range at its exact 1 dB point."""
+    vs = params[f"vs_{name}"]
+    g = params["g"]
+    u = compression_u()
+    vin = vs * u / g  # differential pin amplitude
+    vout = vs * fundamental(u)  # differential output amplitude
+    pout = vout**2 / 200
+    pin = vin**2 / 200  # 100 ohm differential input
+    pre_u = params["apre"] * vin / params["vp"]
+    k2 = 10 ** (params[f"h2_{name}_dbc"] / 20)
+    peak = np.max(np.tanh(u * np.sin(THETA)) + k2 * u * np.sin(2 * THETA))
+    drains = 8 if name == "high" else 4
+    return {
+        "op1db": 10 * math.log10(pout / 1e-3),
+        "pae": 100 * (pout - pin) / (params["vdd"] * params["idc"]),
+        "de": 100 * pout / (params["vdd"] * params["ict"]),
+        "eta_out": params[f"rd_{name}"] / (25 * drains),
+        "preamp_comp": 20 * math.log10(pre_u / fundamental(pre_u)),
+        "drain_min": params["vdd"] - params["voff3b"] - 0.5 * vs * peak,  # d3b, offset down
+        "vout": vout,
+    }
+
+
+def worst_ripple_mv(params, name):
+    """Rail ripple is linear in v(env), so the worst window is the first or the last step."""
+    base, top = params[f"ripple_base_{name}"], params[f"ripple_top_{name}"]
+    first_share = 10 ** (-24 / 20)  # first step is 24 dB below the last
+    return 2e3 * max(top, base + (top - base) * first_share)
+
+
+def test_tanh_compression_point(bench_result):
+    code, figures, _, stderr = bench_result
+    assert code == 0, stderr
+    params = deck_params("tanh_bench.sp")
+    for name in ("high", "low"):
+        want = expected(params, name)
+        assert figures[f"op1db_{name}_dbm"] == pytest.approx(want["op1db"], abs=0.2)
+        assert figures[f"gain_ss_{name}_db"] == pytest.approx(20 * math.log10(params["g"]), abs=0.05)
+        assert figures[f"expansion_{name}_db"] == pytest.approx(0, abs=0.01)
+        assert figures[f"steps_{name}"] == 11
+
+
+def test_figures_at_compression(bench_result):
+    _, figures, _, _ = bench_result
+    params = deck_params("tanh_bench.sp")
+    for name in ("high", "low"):
+        want = expected(params, name)
+        assert figures[f"eta_out_{name}"] == pytest.approx(want["eta_out"], rel=0.005)
+        assert figures[f"pae_{name}_pct"] == pytest.approx(want["pae"], rel=0.02)
+        assert figures[f"de_{name}_pct"] == pytest.approx(want["de"], rel=0.02)
+        assert figures[f"preamp_comp_{name}_db"] == pytest.approx(want["preamp_comp"], abs=0.05)
+        # Idle low-range drains sit at vidle and must not set the minimum
+        assert figures[f"drain_min_{name}_v"] == pytest.approx(want["drain_min"], abs=0.01)
+        assert figures[f"knee_margin_{name}_v"] == pytest.approx(figures[f"drain_min_{name}_v"] - 0.3, abs=2e-4)
+        for corner in ("c12", "c23", "c34", "c41"):
+            assert figures[f"i_{corner}_{name}_ma"] == pytest.approx(1e3 * params[f"k{corner}"] * want["vout"], rel=0.01)
+        assert figures[f"i_bw_vdd_{name}_ma"] == pytest.approx(1e3 * params["kbw"] * want["vout"], rel=0.01)
+        vss_share = params["kbw"] + params["kvss"]
+        assert figures[f"i_bw_vss_{name}_ma"] == pytest.approx(1e3 * vss_share * want["vout"], rel=0.01)
+
+
+def test_planted_second_harmonic(bench_result, swapped_result):
+    # The planted tone follows the linear fundamental; at the 1 dB point the real
+    # fundamental is 1 dB below linear, so hd2 reads the planted level plus 1 dB.
+    for (_, figures, _, _), overrides in ((bench_result, {}), (swapped_result, SWAPPED)):
+        params = deck_params("tanh_bench.sp", **overrides)
+        for name in ("high", "low"):
+            assert figures[f"hd2_{name}_dbc"] == pytest.approx(params[f"h2_{name}_dbc"] + 1, abs=0.5)
+
+
+def test_range_step_follows_order(bench_result, swapped_result):
+    for (code, figures, _, stderr), overrides in ((bench_result, {}), (swapped_result, SWAPPED)):
+        assert code == 0, stderr
+        params = deck_params("tanh_bench.sp", **overrides)
+        step = expected(params, "high")["op1db"] - expected(params, "low")["op1db"]
+        assert figures["range_step_db"] == pytest.approx(step, abs=0.2)
+        assert figures["range_step_db"] == pytest.approx(figures["op1db_high_dbm"] - figures["op1db_low_dbm"], abs=2e-4)
+    assert bench_result[1]["range_step_db"] > 5
+    assert swapped_result[1]["range_step_db"] < -5
+
+
+def test_ripple_worst_window(bench_result, swapped_result):
+    # Base: high worst at its last step, low at its first; swapped: the reverse
+    for (_, figures, _, _), overrides in ((bench_result, {}), (swapped_result, SWAPPED)):
+        params = deck_params("tanh_bench.sp", **overrides)
+        for name in ("high", "low"):
+            assert figures[f"ripple_{name}_mv"] == pytest.approx(worst_ripple_mv(params, name), rel=0.02)
+
+
+def test_step_table(bench, bench_result):
+    with open(bench / "pstep_steps.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [row["range"] for row in rows] == ["high"] * 11 + ["low"] * 11
+    levels = [float(row["level_v"]) for row in rows[:11]]
+    assert levels == sorted(levels)
+
+
+def test_signoff_dir(bench, bench_result):
+    code, figures, _, stderr = run_pstep(bench, signoff_dir=True)
+    assert code == 0, stderr
+    assert figures == bench_result[1]
+
+
+def test_holds_from_envelope():
+    # Zero lead-in and a short hold are skipped; three holds remain
+    freq, cycles = 1e9, 10
+    time = np.array([0, 30, 31, 35, 36, 48, 49, 60, 61, 75]) * 1e-9
+    env = np.array([0, 0, 0.05, 0.05, 0.1, 0.1, 0.2, 0.2, 0.3, 0.3])
+    holds = find_holds(time, env, freq, cycles)
+    found = [value for hold in holds for value in (hold.start, hold.stop, hold.level)]
+    assert found == pytest.approx([36e-9, 48e-9, 0.1, 49e-9, 60e-9, 0.2, 61e-9, 75e-9, 0.3])
+    with pytest.raises(MeasurementError, match="do not rise"):
+        find_holds(time, env[::-1].copy(), freq, cycles)
+
+
+def test_never_compresses(tmp_path):
+    folder = run_deck("tanh_bench.sp", tmp_path, uref=0.05)
+    code, figures, _, stderr = run_pstep(folder)
+    assert code != 0
+    assert "no 1 dB compression within the steps: lowest gain" in stderr
+    assert "op1db_high_dbm" not in figures and "range_step_db" not in figures
+    assert figures["steps_high"] == 11 and "gain_ss_low_db" in figures
+
+
+def test_missing_range_file(bench, tmp_path):
+    shutil.copy(bench / "pstep_high.raw", tmp_path)
+    code, figures, _, stderr = run_pstep(tmp_path)
+    assert code != 0
+    assert "pstep_low.raw: no such raw file" in stderr
+    assert "op1db_high_dbm" in figures and "range_step_db" not in figures
+
+
+def test_missing_contract_vector(bench, tmp_path):
+    for name in ("pstep_high.raw", "pstep_low.raw"):
+        shutil.copy(bench / name, tmp_path)
+    run_deck("drop_vector.sp", tmp_path)
+    code, _, _, stderr = run_pstep(tmp_path)
+    assert code != 0
+    assert "i(vbw_vss)" in stderr
+
+
+def test_truncated_raw(bench, tmp_path):
+    data = (bench / "pstep_high.raw").read_bytes()
+    (tmp_path / "pstep_high.raw").write_bytes(data[: len(data) * 3 // 5])
+    shutil.copy(bench / "pstep_low.raw", tmp_path)
+    code, _, _, stderr = run_pstep(tmp_path)
+    assert code != 0
+    assert "truncated" in stderr
+
+
+def test_garbled_raw(tmp_path):
+    shutil.copy(CASES / "garbled.raw", tmp_path / "pstep_high.raw")
+    shutil.copy(CASES / "garbled.raw", tmp_path / "pstep_low.raw")
+    code, figures, _, stderr = run_pstep(tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "No. Variables" in stderr

@@ -1,0 +1,54 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Range switch} 0 -200 0 0 0.5 0.5 {}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=on}
+C {ipin.sym} 0 30 0 0 {name=p2 lab=on_b}
+C {opin.sym} 0 60 0 0 {name=p3 lab=cg}
+C {iopin.sym} 0 90 0 0 {name=p4 lab=da}
+C {iopin.sym} 0 120 0 0 {name=p5 lab=db}
+C {iopin.sym} 0 150 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 180 0 0 {name=p7 lab=vss}
+T {cascode gate driver} 260 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M1 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls cg to vdd in well under 100 ns through the decoupling} 340 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -90 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 280 -60 0 0 {name=l2 lab=on_b}
+C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=cg}
+C {lab_pin.sym} 320 -60 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds cg at vss, so the pair carries no current} 340 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 30 0 1 {name=l5 lab=cg}
+C {lab_pin.sym} 280 60 0 0 {name=l6 lab=on_b}
+C {lab_pin.sym} 320 90 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 320 60 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {2.4 pF keeps cg an ac ground against the drain feedthrough} 630 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=cg}
+C {lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}
+T {primary short} 860 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -60 0 0 {name=C2 model=cap_cmim w=110e-6 l=110e-6 m=1 spiceprefix=X}
+T {18 pF, about 3.6 ohm at 2.45 GHz} 930 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -90 0 0 {name=l11 lab=da}
+C {lab_pin.sym} 900 -30 0 0 {name=l12 lab=sa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 60 0 0 {name=M3 l=0.45u w=2000u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 mm HV: a few ohms on, and takes the full drain swing when off} 1140 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 30 0 1 {name=l13 lab=sa}
+C {lab_pin.sym} 1080 60 0 0 {name=l14 lab=on_b}
+C {lab_pin.sym} 1120 90 0 1 {name=l15 lab=sb}
+C {lab_pin.sym} 1120 60 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 180 0 0 {name=C3 model=cap_cmim w=110e-6 l=110e-6 m=1 spiceprefix=X}
+T {as C2} 930 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 150 0 0 {name=l17 lab=sb}
+C {lab_pin.sym} 900 210 0 0 {name=l18 lab=db}
+C {sg13g2_pr/rsil.sym} 1400 -60 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {about 2.8 kohm: biases the short from on, far above its 3.6 ohm path} 1430 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -90 0 0 {name=l19 lab=on}
+C {lab_pin.sym} 1400 -30 0 0 {name=l20 lab=sa}
+C {sg13g2_pr/rsil.sym} 1400 120 0 0 {name=R2 w=0.5e-6 l=200e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {as R1} 1430 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 90 0 0 {name=l21 lab=on}
+C {lab_pin.sym} 1400 150 0 0 {name=l22 lab=sb}
