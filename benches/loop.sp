@@ -22,7 +22,7 @@ xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd 0 ctrl
 xbias iref bias_en vrep ipre vdd 0 vg vref ib bias_replica
 xamp inp vref vg bias_en ib vdd 0 opamp
 xpre rfin_p rfin_n pre_p pre_n ipre vdd 0 preamp
-xload pre_p pre_n vdd coil_ct l=10n
+xload pre_p pre_n vdd coil_ct l=13n
 xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b 0 gate_net
 xcore g1a g1b g2a g2b g3a g3b g4a g4b
 + d1a d1b d2a d2b d3a d3b d4a d4b

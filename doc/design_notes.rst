@@ -46,3 +46,48 @@ runs far into weak inversion at idle, and the cascode node divides the current.
 The gain from the core gates to the output was -1.1 dB without the cascode-node
 coil and +0.7 dB with a 3 nH coil across each pair. It rises to +3.4 dB at 3 mA per
 device, with 4 dB less gain expansion. The cascode-node coil is 3 nH.
+
+Quiescent budget set the preamp current
+---------------------------------------
+
+The front end was first sized for 20 mA, with the core at 2 mA per device.
+The whole driver then gave 11.8 dB of gain at tt (func bench), under the
+13 dB floor. Raising the core to 3 mA gave 14.6 dB but a low-range quiescent
+current of 32.1 mA, over the 32 mA limit. The fix splits the budget
+differently: the preamp mirror is 1/69 of its pair (8 mA a side, 16 mA in
+all) and the replica carries 175 uA, so each core device idles at 3.5 mA.
+That gives 14.6 to 15.3 dB at tt and 42.7 mA and 29.9 mA of quiescent current
+(ac and startup benches, schematic).
+
+The low range loses gain and stays inductive
+--------------------------------------------
+
+In the low range the gain at 2.45 GHz is about 7 dB below the high range
+(ac bench, ``gain_low_db``), where the plan expected much the same gain. An ac
+sweep of the core with currents injected at the drains shows why. The
+high-range drain load is 27.9 + j0 ohm, but the low-range load of pairs 1 and 3
+is only about 18 + j19 ohm, not twice the high-range value. The shorted
+sections add their leakage and switch reactance to the secondary loop, and the
+cross-connected capacitors of the active pairs now face ac grounds. No choice
+of primary, segment, drain or load-shunt capacitance raised the low-range load
+above the high-range load. The range step still lands inside its window
+(5.2 dB at tt, pstep bench), because the low range is also less efficient.
+The plan's remedy, a range-switched trim capacitor on the active pairs, is
+not fitted yet.
+
+Gain expansion and preamp compression at the compression point
+---------------------------------------------------------------
+
+The class-AB core expands by 3.6 dB in the high range and 4.6 dB in the low
+range before it compresses (pstep at tt), against an aim of 3 dB. The 1 dB
+point therefore sits deep in saturation, where the preamp has compressed by
+2.8 dB (high) and 4.9 dB (low) and the drains reach 0.27 V, just under the
+0.3 V knee. Compression is shared between the drain swing and the gate drive,
+where the specification wants drain swing alone. Both the expansion and the
+preamp's current margin remain open design work; neither is a locked row.
+
+Supply ripple at compression
+----------------------------
+
+The vdd-vss ripple in the read windows peaks at 80 mV in the high range
+(pstep at tt), far above the 10 mV aim. It has not been analysed yet.

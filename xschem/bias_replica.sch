@@ -73,21 +73,21 @@ C {devices/lab_pin.sym} 1920 370 0 0 {name=l37 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l38 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1920 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {core CS / 20: 3 fingers of 10u, 175 uA for 3.5 mA per core device} 1940 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 700 0 0 {name=MR2 w=400u l=0.45u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {core CS / 30: 3 fingers of 10u, 117 uA for 3.5 mA per core device} 1940 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 700 0 0 {name=MR2 w=270u l=0.45u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l41 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l43 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 320 700 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {core cascode / 20: 40 fingers of 10u, gate at vdd} 340 745 0 0 0.15 0.15 {}
+T {core cascode / 30: 27 fingers of 10u, gate at vdd} 340 745 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 700 700 0 0 {name=RREF w=1u l=287u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 670 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 730 0 0 {name=l46 sig_type=std_logic lab=vref}
 T {2 kohm: vref 0.2 V below vdd} 740 745 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1100 700 0 0 {name=RREP w=1.75u l=287u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1100 700 0 0 {name=RREP w=1.17u l=287u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 670 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 730 0 0 {name=l48 sig_type=std_logic lab=vrep}
-T {1.75 x RREF wide: 175 uA at the same 0.2 V, which fits the op-amp input at 1.08 V} 1140 745 0 0 0.15 0.15 {}
+T {1.17 x RREF wide: 117 uA at the same 0.2 V, which fits the op-amp input at 1.08 V} 1140 745 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=ME0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 670 0 0 {name=l49 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 700 0 0 {name=l50 sig_type=std_logic lab=enb}
