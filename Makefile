@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all netlists venv test signoff bench-times clean
+.PHONY: all netlists venv test signoff stack bench-times clean
 
 all: netlists
 
@@ -43,3 +43,10 @@ clean:
 
 bench-times:
 	python3 scripts/bench_times.py
+
+# The stack bench feeds sizing and the model, and no row reads it, so
+# signoff run skips it. Run it at every corner to keep its figures.
+stack: netlists venv
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/sisterpairdriver.toml stack --corner $$corner --out build/signoff/stack_$$corner || exit 1; \
+	done

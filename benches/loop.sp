@@ -9,6 +9,8 @@ bias loop phase margin
 vvdd vsup 0 {vdd}
 lbw_vdd vsup bwd 1n
 rbw_vdd bwd vdd 0.1
+lbw_vss 0 bws 1n
+rbw_vss bws vss 0.1
 iiref vsup iref 100u
 ven en 0 {vdd}
 vrange range_hi 0 {vdd}
@@ -18,21 +20,21 @@ rlp rfout_p 0 50
 rln rfout_n 0 50
 
 * driver blocks
-xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd 0 ctrl
-xbias iref bias_en vrep ipre vdd 0 vg vref ib bias_replica
-xamp inp vref vg bias_en ib vdd 0 opamp
-xpre rfin_p rfin_n pre_p pre_n ipre vdd 0 preamp
+xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
+xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
+xamp inp vref vg bias_en ib vdd vss opamp
+xpre rfin_p rfin_n pre_p pre_n ipre vdd vss preamp
 xload pre_p pre_n vdd coil_ct l=13n
-xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b 0 gate_net
+xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b vss gate_net
 xcore g1a g1b g2a g2b g3a g3b g4a g4b
 + d1a d1b d2a d2b d3a d3b d4a d4b
 + x1a x1b x2a x2b x3a x3b x4a x4b
 + c12 c23 c34 c41
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd 0 core
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss core
 xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
-xring c12 c23 c34 c41 0 ring
+xring c12 c23 c34 c41 vss ring
 xdat d1a d1b d2a d2b d3a d3b d4a d4b vdd rfout_p rfout_n dat
-xdecap vdd 0 decap
+xdecap vdd vss decap
 
 * loop break at the op-amp input
 lbrk vrep inp 1e6

@@ -10,10 +10,10 @@ xp g g d d x x cg 0 0 0 pp_pair
 .control
 set num_threads=1
 
-* idle gate voltage for 2 mA per device
+* idle gate voltage for 3.5 mA per device
 dc vgt 0.3 0.8 0.002
 let idev = -i(vdr)/2
-meas dc vg_idle_v find v(g) when idev=2m
+meas dc vg_idle_v find v(g) when idev=3.5m
 let vgi = vg_idle_v
 alterparam vgd = $&vgi
 reset

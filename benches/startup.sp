@@ -10,6 +10,7 @@ vsrc_p src_p 0 0
 vsrc_n src_n 0 0
 .options method=gear reltol=1e-4
 .save i(vvdd) v(en) l.xdut.xdat.lp1a#branch l.xdut.xdat.lp2a#branch
++ @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
 tran 1n 4.5u 0 2n
@@ -45,7 +46,14 @@ meas tran idev_off avg idev2 from=4.4u to=4.5u
 let idev_high_ma = idev_high*1000
 let idev_low_ma = idev_low*1000
 let idev_off_ma = idev_off*1000
-print iq_high_ma iq_low_ma settle_us ipeak_enable_ma idev_high_ma idev_low_ma idev_off_ma
+
+* replica current and the core's error against it, at the 30:1 size ratio
+let ratio = 30
+let irep = @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
+meas tran irep_avg avg irep from=2.9u to=3u
+let irep_ua = irep_avg*1e6
+let idev_vs_replica_pct = 100*(idev_high/(irep_avg*ratio)-1)
+print iq_high_ma iq_low_ma settle_us ipeak_enable_ma idev_high_ma idev_low_ma idev_off_ma irep_ua idev_vs_replica_pct
 
 * no reference current
 alter iiref dc=0
