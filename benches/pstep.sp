@@ -1,5 +1,5 @@
 stepped-power compression, both ranges
-* Fifteen steps of available power, -20 to +8 dBm in 2 dB, each ramped over
+* Seventeen steps of available power, -20 to +12 dBm in 2 dB, each ramped over
 * 10 ns and held 20 cycles, for each range in turn.
 * The post step (python -m sisterpairdriver.pstep) reads both raw files.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -9,12 +9,13 @@ ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 
 * source envelope, peak volts per side
-venv env 0 pwl(0 0 10.0n 0.04472 18.2n 0.04472 28.2n 0.05630 36.4n 0.05630 
-+ 46.4n 0.07088 54.6n 0.07088 64.6n 0.08923 72.8n 0.08923 82.8n 0.11233 91.0n 0.11233 
-+ 101.0n 0.14142 109.2n 0.14142 119.2n 0.17804 127.4n 0.17804 137.4n 0.22414 
-+ 145.6n 0.22414 155.6n 0.28217 163.8n 0.28217 173.8n 0.35523 182.0n 0.35523 
-+ 192.0n 0.44721 200.2n 0.44721 210.2n 0.56301 218.4n 0.56301 228.4n 0.70879 
-+ 236.6n 0.70879 246.6n 0.89231 254.8n 0.89231 264.8n 1.12335 273.0n 1.12335)
+venv env 0 pwl(0 0 10.0n 0.04472 18.2n 0.04472 28.2n 0.05630 36.4n 0.05630 46.4n 0.07088 
++ 54.6n 0.07088 64.6n 0.08923 72.8n 0.08923 82.8n 0.11233 91.0n 0.11233 101.0n 0.14142 
++ 109.2n 0.14142 119.2n 0.17804 127.4n 0.17804 137.4n 0.22414 145.6n 0.22414 
++ 155.6n 0.28217 163.8n 0.28217 173.8n 0.35523 182.0n 0.35523 192.0n 0.44721 
++ 200.2n 0.44721 210.2n 0.56301 218.4n 0.56301 228.4n 0.70879 236.6n 0.70879 
++ 246.6n 0.89231 254.8n 0.89231 264.8n 1.12335 273.0n 1.12335 283.0n 1.41421 
++ 291.2n 1.41421 301.2n 1.78039 309.4n 1.78039)
 bsrc_p src_p 0 v = v(env)*sin(2*pi*2.45e9*time)
 bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 
@@ -34,7 +35,7 @@ let round = 0
 while round < 2
 
   * one range
-  tran 5p 273n 0 5p
+  tran 5p 309.4n 0 5p
 
   * drains, preamp, network and ring currents under the measurement's names
   let d1a = v(xdut.d1a)

@@ -45,7 +45,8 @@ At 2 mA per device the core gives only 16 mS of transconductance at 2.45 GHz
 runs far into weak inversion at idle, and the cascode node divides the current.
 The gain from the core gates to the output was -1.1 dB without the cascode-node
 coil and +0.7 dB with a 3 nH coil across each pair. It rises to +3.4 dB at 3 mA per
-device, with 4 dB less gain expansion. The cascode-node coil is 3 nH.
+device, with 2 dB less gain expansion. The cascode-node coil is 3 nH, and the
+idle current was raised to 3.5 mA (next entry).
 
 Quiescent budget set the preamp current
 ---------------------------------------
@@ -91,3 +92,47 @@ Supply ripple at compression
 
 The vdd-vss ripple in the read windows peaks at 80 mV in the high range
 (pstep at tt), far above the 10 mV aim. It has not been analysed yet.
+
+Slow and cold: compression set by current, not by the knee
+----------------------------------------------------------
+
+With 0.6 mm common-source devices the first whole run gave 12.9 dBm of
+high-range compression at slow_cold, a range step of 3.9 dB and 11.0% PAE
+(pstep, schematic), against 14 dBm, 4.5 dB and 15%. The drains never fell
+below 0.46 V there, so the stacks ran out of current before the drain swing
+reached the 0.3 V knee. Driven at the gate to 1.05 V at 2.45 GHz, one stack
+delivered 30 mA of fundamental current at slow_cold (dev run, ideal drain).
+The low range, with twice the load per drain, still reached the knee, so the
+step shrank. Three attempts were made, each recorded here.
+
+1. Common-source devices from 0.6 to 0.9 mm. A single stack then gave 39 mA
+   of fundamental at slow_cold. The gate coils went from 11 nH to 5 nH and the
+   preamp load from 10 nH to 13 nH to keep the match, and the replica was
+   rescaled to 1/30. Result at slow_cold (pstep): compression 14.01 dBm in the
+   high range and 10.08 dBm in the low range, a step of 3.94 dB and 12.8% PAE.
+   The drains still bottomed at 0.48 V. This is the design as it stands.
+2. A higher drain load, to trade current for swing. An ac sweep of the core
+   (primary, segment, drain and load-shunt capacitance) found 34 ohm per drain
+   only at a network efficiency of 0.46, against 0.53 at 28 ohm, so at a fixed
+   current the output would rise by only 0.2 dB. Not pursued further.
+3. More device. A 12 mm cascode (24 units) raised the stack's fundamental
+   current at slow_cold from 39 to 46 mA, but its 4.9 pF, 8.9 mS drain let the
+   network reach 28 ohm only at an efficiency of 0.42 (ac sweep), which cancels
+   the gain. Common-source devices of 1.2 mm with the 8 mm cascode gave 14.58
+   dBm and 10.59 dBm at slow_cold (pstep), a step of 4.0 dB and 13.6% PAE, and
+   cost 0.7 dB of gain and 3 dB of input match at tt. Both ranges moved
+   together, so the step did not open. Reverted to attempt 1.
+
+The range step and PAE at slow_cold stay pending with these figures. The
+cascode's gate sits at vdd, which leaves the sg13_hv device about 0.3 V of
+overdrive at 1.08 V and -20 C. A remedy needs more cascode overdrive or a
+larger share of the knee-limited swing in the high range, not more width.
+
+Replica tracking
+----------------
+
+The replica carries 117 uA at tt and each core device idles at 3.31 mA, 5.3%
+below the 30:1 size ratio (startup, schematic). The replica's drain sits 0.2 V
+below vdd and the core's at vdd, and the core's cascode is split into 16
+instances where the replica has one; which of the two dominates has not been
+separated yet.

@@ -1,0 +1,58 @@
+"""README results table from a signoff run's spec/values.csv"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']}")
+    return " and ".join(parts)
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: results_table.py LIMITS.toml VALUES.csv", file=sys.stderr)
+        return 2
+    rows = tomllib.loads(Path(sys.argv[1]).read_text())["spec"]
+    values_path = Path(sys.argv[2])
+    if not values_path.exists():
+        print(f"results_table: {values_path} is missing", file=sys.stderr)
+        return 1
+
+    # Collect values by row and corner
+    values = {}
+    for record in csv.DictReader(values_path.open()):
+        values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
+
+    # One line a row, one column a corner
+    print("| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows:
+        cells = []
+        sources = set()
+        for corner in CORNERS:
+            found = values.get((row["name"], corner))
+            if found is None:
+                cells.append("–")
+                continue
+            value, netlist = found
+            low = row.get("min", float("-inf"))
+            high = row.get("max", float("inf"))
+            mark = "" if low <= value <= high else " (miss)"
+            cells.append(f"{value:.4g}{mark}")
+            sources.add(netlist)
+        source = ", ".join(sorted(sources)) if sources else "not measured"
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
