@@ -56,9 +56,9 @@ The whole driver then gave 11.8 dB of gain at tt (func bench), under the
 13 dB floor. Raising the core to 3 mA gave 14.6 dB but a low-range quiescent
 current of 32.1 mA, over the 32 mA limit. The fix splits the budget
 differently: the preamp mirror is 1/69 of its pair (8 mA a side, 16 mA in
-all) and the replica carries 175 uA, so each core device idles at 3.5 mA.
-That gives 14.6 to 15.3 dB at tt and 42.7 mA and 29.9 mA of quiescent current
-(ac and startup benches, schematic).
+all) and the replica is scaled so that each core device idles at 3.5 mA.
+In the whole sign-off run named in the README that gives 14.7 to 15.5 dB at
+tt, and 42.7 mA and 29.8 mA of quiescent current (ac and startup, schematic).
 
 The low range loses gain and stays inductive
 --------------------------------------------
@@ -72,26 +72,27 @@ sections add their leakage and switch reactance to the secondary loop, and the
 cross-connected capacitors of the active pairs now face ac grounds. No choice
 of primary, segment, drain or load-shunt capacitance raised the low-range load
 above the high-range load. The range step still lands inside its window
-(5.2 dB at tt, pstep bench), because the low range is also less efficient.
+(5.19 dB at tt, pstep in the sign-off run), because the low range is also less efficient.
 The plan's remedy, a range-switched trim capacitor on the active pairs, is
 not fitted yet.
 
 Gain expansion and preamp compression at the compression point
 ---------------------------------------------------------------
 
-The class-AB core expands by 3.6 dB in the high range and 4.6 dB in the low
-range before it compresses (pstep at tt), against an aim of 3 dB. The 1 dB
-point therefore sits deep in saturation, where the preamp has compressed by
-2.8 dB (high) and 4.9 dB (low) and the drains reach 0.27 V, just under the
-0.3 V knee. Compression is shared between the drain swing and the gate drive,
+The class-AB core expands by 4.2 dB in the high range and 5.3 dB in the low
+range before it compresses (pstep at tt, sign-off run), against an aim of
+3 dB. The 1 dB point therefore sits deep in saturation, where the preamp has
+compressed by 2.5 dB (high) and 4.6 dB (low) and the drains reach 0.23 V,
+under the 0.3 V knee. Compression is shared between the drain swing and the gate drive,
 where the specification wants drain swing alone. Both the expansion and the
 preamp's current margin remain open design work; neither is a locked row.
 
 Supply ripple at compression
 ----------------------------
 
-The vdd-vss ripple in the read windows peaks at 80 mV in the high range
-(pstep at tt), far above the 10 mV aim. It has not been analysed yet.
+The vdd-vss ripple in the read windows peaks at 81 mV in the high range and
+150 mV in the low range (pstep at tt, sign-off run), far above the 10 mV aim.
+It has not been analysed yet.
 
 Slow and cold: compression set by current, not by the knee
 ----------------------------------------------------------

@@ -8,7 +8,8 @@ primaries around one series secondary into a 100 Ω differential load. A
 replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
 voltage from a bench reference current. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off and shorts their primaries, which moves
-compression down by about 6 dB at much the same gain.
+compression down by about 5 dB. Its gain is about 7 dB below the high range,
+where the specification expects little change; the design notes say why.
 
 ```
  rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
@@ -28,7 +29,67 @@ compression down by about 6 dB at much the same gain.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (leaf cells netlisted from xschem,
+SPICE above them, estimated wire loads), from the whole `signoff run` that
+`.ci/run` made on a clean clone of commit 7be08ab. No figure is from an
+extracted layout yet, since the core is not drawn, and no figure is from the
+model, which is not built yet. The verdict of that run is `SIGNOFF OPEN`:
+every failing item is on the pending list.
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| gain_min | ≥ 13 | 14.67 | 14.46 | 14.34 | dB | schematic |
+| gain_max | ≤ 19 | 15.53 | 15.83 | 14.68 | dB | schematic |
+| op1db_high | ≥ 14 | 18.58 | 14.01 | 19.66 | dBm | schematic |
+| op1db_low | ≥ 8 | 13.39 | 10.08 | 14.21 | dBm | schematic |
+| range_step | ≥ 4.5 and ≤ 7.5 | 5.19 | 3.938 (miss) | 5.449 | dB | schematic |
+| pae | ≥ 15 | 19.83 | 12.8 (miss) | 18.55 | % | schematic |
+| hd2 | ≤ -35 | – | – | – | dBc | not measured |
+| s11_high | ≤ -10 | -17.1 | -14.29 | -18.14 | dB | schematic |
+| s11_low | ≤ -10 | -18.69 | -16.99 | -14.71 | dB | schematic |
+| iq_high | ≤ 50 | 42.67 | – | – | mA | schematic |
+| iq_low | ≤ 32 | 29.82 | – | – | mA | schematic |
+| function_typ | ≥ 13 and ≤ 19 | 15.21 | – | – | dB | schematic |
+| function | ≥ 13 and ≤ 19 | 15.21 | 15.22 | 14.62 | dB | schematic |
+| bias_pm_high | ≥ 45 | 66.09 | 69.4 | 62.65 | deg | schematic |
+| bias_pm_low | ≥ 45 | 65.56 | 68.81 | 62.16 | deg | schematic |
+| startup | ≤ 2 | 0.688 | 0.816 | 0.5821 | us | schematic |
+| model_agreement | ≤ 1 | – | – | – | dB | not measured |
+| logic_bench | ≤ 0 | – | – | – |  | not measured |
+| logic_reset | ≤ 0 | – | – | – |  | not measured |
+| flow_setup_slack | ≥ 0 | – | – | – | ns | not measured |
+| flow_hold_slack | ≥ 0 | – | – | – | ns | not measured |
+| flow_violations | ≤ 0 | – | – | – |  | not measured |
+| oip3 (stretch) | ≥ 24 | – | – | – | dBm | not measured |
+| pae_typical (stretch) | ≥ 30 | 19.83 (miss) | – | – | % | schematic |
+
+Rows marked (miss) and rows that are not measured are in `signoff/pending`
+with their reasons. The stretch row `pae_typical` gates nothing.
+
+Other figures from the same run (schematic):
+
+| Figure | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| small-signal gain, low range, 2.45 GHz (dB) | 8.34 | 9.20 | 7.09 | ac |
+| gain expansion, high range (dB) | 4.23 | 2.00 | 5.26 | pstep |
+| preamp compression at the driver's 1 dB point, high range (dB) | 2.52 | −1.35 | 4.17 | pstep |
+| lowest drain voltage at the 1 dB point, high range (V) | 0.23 | 0.48 | 0.19 | pstep |
+| output-network efficiency at the 1 dB point, high / low range | 0.67 / 0.43 | 0.68 / 0.45 | 0.66 / 0.41 | pstep |
+| second harmonic at the 1 dB point, high range, no mismatch (dBc) | −82.0 | −80.1 | −86.6 | pstep |
+| vdd–vss ripple, worst read window, high range (mV) | 81 | 51 | 137 | pstep |
+| fundamental current at each corner, low range (mA) | 52 | 36 | 61 | pstep |
+| supply-current peak during enable (mA) | 44.5 | 42.1 | 46.7 | startup |
+| core idle current per device (mA) | 3.31 | 3.24 | 3.35 | startup |
+| core device against 30 × replica (%) | −5.3 | −5.9 | −5.0 | startup |
+
+![Gain and PAE against output power at tt](doc/pstep_tt.png)
+
+The plot was drawn by `scripts/plot_pstep.py` from the tt stepped-power table
+of that run, and the results table by `scripts/results_table.py` from its
+`spec/values.csv`. In that run each bench took, per corner, 2 to 5 s (ac,
+loop), 7 to 9 s (startup), 33 to 39 s (func) and 4.9 to 5.4 minutes (pstep,
+both ranges). The corners run side by side, and the whole `signoff run` took
+334 s on eight cores. `.ci/run` prints these times at its end.
 
 ## Set-up and use
 
