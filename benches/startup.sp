@@ -23,14 +23,8 @@ let iq_high_ma = iq_high*1000
 let iq_low_ma = iq_low*1000
 
 * settling: last exit from the 2% band around the final high-range current
-let upper = iq_high*1.02
-let lower = iq_high*0.98
-meas tran t_upper when idd=upper cross=last from=100n to=3u
-meas tran t_lower when idd=lower cross=last from=100n to=3u
-let t_settle = t_lower
-if t_upper > t_lower
-  let t_settle = t_upper
-end
+let outside = abs(idd-iq_high) - 0.02*iq_high
+meas tran t_settle when outside=0 cross=last from=100n to=3u
 let settle_us = (t_settle-100n)*1e6
 
 * enable surge

@@ -92,7 +92,9 @@ Supply ripple at compression
 
 The vdd-vss ripple in the read windows peaks at 81 mV in the high range and
 150 mV in the low range (pstep at tt, sign-off run), far above the 10 mV aim.
-It has not been analysed yet.
+It has not been analysed yet. The read itself holds: with every hold doubled
+to 40 cycles (one pstep run at tt outside CI), op1db moved by +0.097 dB in the
+high range and +0.05 dB in the low range, and PAE by +0.08 points.
 
 Slow and cold: compression set by current, not by the knee
 ----------------------------------------------------------
@@ -137,3 +139,61 @@ below the 30:1 size ratio (startup, schematic). The replica's drain sits 0.2 V
 below vdd and the core's at vdd, and the core's cascode is split into 16
 instances where the replica has one; which of the two dominates has not been
 separated yet.
+
+Crossings of the corners
+------------------------
+
+The short benches of each block (ac, startup, loop, stack) were run once,
+outside CI, at four crossings that the specification's ranges allow: ss at
+1.08 V and 85 C (slow_hot), ff at 1.08 V and 85 C (fast_hot_low), ss
+transistors with bcs passives at 1.08 V and -20 C (slow_bcs) and ff
+transistors with wcs passives at 1.32 V and 85 C (fast_wcs). The
+configuration adds those corners to the locked ones for that run only.
+Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - gain, lowest and highest in band (dB)
+     - 13.66, 15.04
+     - 13.23, 13.72
+     - 13.18, 13.66
+     - 15.25, 16.52
+   * - input return loss, high and low range (dB)
+     - -10.57, -12.44
+     - -15.69, -15.80
+     - -23.66, -22.26
+     - -12.54, -13.20
+   * - bias loop phase margin, high and low range (deg)
+     - 70.8, 70.3
+     - 63.2, 62.7
+     - 65.6, 65.0
+     - 73.1, 72.7
+   * - settling after enable (us)
+     - 0.78
+     - 0.63
+     - 0.89
+     - 0.53
+   * - stack current at a 0.3 V drain, 1.1 V gate (mA)
+     - 78.6
+     - 122.8
+     - 84.4
+     - 168.1
+
+Every row that these benches print holds at the crossings, but with thin
+margins: the gain is 0.18 dB above its floor at slow_bcs and the high-range
+match is 0.57 dB inside its limit at slow_hot. The stepped-power bench was
+not run at the crossings.
+
+The start-up bench itself failed at fast_wcs. Its settling time was the later
+of the last crossings of the upper and the lower edge of the 2% band, and
+there the supply current never overshoots, so the upper measure found
+nothing and the run gave no figure. The bench now takes the last time the
+distance from the final current crosses 2% of it, which gives the same
+figure wherever both edges are crossed (0.688, 0.816 and 0.582 us at tt,
+slow_cold and fast_hot, as before) and 0.53 us at fast_wcs.
