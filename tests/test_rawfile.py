@@ -36,8 +36,8 @@ def test_header_only(bench, tmp_path):
 
 
 def test_garbled():
-    with pytest.raises(RawFileError, match="garbled.raw: header field 'No. Variables' is missing or not a whole number"):
-        read_transient(CASES / "garbled.raw", CONTRACT)
+    with pytest.raises(RawFileError, match="garbled_header.txt: header field 'No. Variables' is missing or not a whole number"):
+        read_transient(CASES / "garbled_header.txt", CONTRACT)
 
 
 def test_missing_file(tmp_path):
