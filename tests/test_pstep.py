@@ -179,7 +179,7 @@ def test_truncated_raw(bench, tmp_path):
     assert "truncated" in stderr
 
 
-def test_garbled_header.txt(tmp_path):
+def test_garbled_raw(tmp_path):
     shutil.copy(CASES / "garbled_header.txt", tmp_path / "pstep_high.raw")
     shutil.copy(CASES / "garbled_header.txt", tmp_path / "pstep_low.raw")
     code, figures, _, stderr = run_pstep(tmp_path)
