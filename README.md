@@ -31,7 +31,8 @@ where the specification expects little change; the design notes say why.
 
 Every figure below is from the schematic (leaf cells netlisted from xschem,
 SPICE above them, estimated wire loads), from the whole `signoff run` that
-`.ci/run` made on a clean clone of commit 7be08ab. No figure is from an
+`.ci/run` made on a clean clone of commit ba9552e. Later commits change
+only documents. No figure is from an
 extracted layout yet, since the core is not drawn, and no figure is from the
 model, which is not built yet. The verdict of that run is `SIGNOFF OPEN`:
 every failing item is on the pending list.
@@ -86,10 +87,10 @@ Other figures from the same run (schematic):
 
 The plot was drawn by `scripts/plot_pstep.py` from the tt stepped-power table
 of that run, and the results table by `scripts/results_table.py` from its
-`spec/values.csv`. In that run each bench took, per corner, 2 to 5 s (ac,
-loop), 7 to 9 s (startup), 33 to 39 s (func) and 4.9 to 5.4 minutes (pstep,
-both ranges). The corners run side by side, and the whole `signoff run` took
-334 s on eight cores. `.ci/run` prints these times at its end.
+`spec/values.csv`. In that run each bench took, per corner, 2 to 6 s (ac,
+loop), 11 s (startup), 43 s (func) and 6.1 minutes (pstep, both ranges). The
+corners run side by side, and the whole `signoff run` took 379 s on eight
+cores. `.ci/run` prints these times at its end.
 
 ## Set-up and use
 
