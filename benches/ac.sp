@@ -23,7 +23,7 @@ meas ac gain_max_db max gdb
 meas ac s11_high_db max s11db
 
 * drain-load angle of pair 1, referred to its gate drive
-let zang = ph(-(v(xdut.d1a)-v(xdut.d1b))/(v(xdut.g1a)-v(xdut.g1b)))*180/pi
+let zang = ph(-(v(xdut.xrf.d1a)-v(xdut.xrf.d1b))/(v(xdut.xrf.g1a)-v(xdut.xrf.g1b)))*180/pi
 meas ac load_angle_high_deg find zang at=2.45g
 
 * low range
@@ -37,7 +37,7 @@ let s11db = db(s11)
 let gdbl = db((v(rfout_p)-v(rfout_n))/(v(src_p)-v(src_n))*2)
 meas ac s11_low_db max s11db
 meas ac gain_low_db find gdbl at=2.45g
-let zangl = ph(-(v(xdut.d1a)-v(xdut.d1b))/(v(xdut.g1a)-v(xdut.g1b)))*180/pi
+let zangl = ph(-(v(xdut.xrf.d1a)-v(xdut.xrf.d1b))/(v(xdut.xrf.g1a)-v(xdut.xrf.g1b)))*180/pi
 meas ac load_angle_low_deg find zangl at=2.45g
 .endc
 .end

@@ -1,7 +1,7 @@
 bias loop phase margin
-* The loop is opened between the replica drain and the op-amp input, so
-* the bench wires the driver's own blocks around the break: bias, op-amp,
-* preamp, gate network, core and its passives, with the rig's bond wires.
+* The loop is opened between the replica drain and the op-amp input, so the
+* bench wires the decode, the bias and the op-amp around the driver's own
+* RF chain, with bond wires on both rails.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 
@@ -23,18 +23,8 @@ rln rfout_n 0 50
 xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
 xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
 xamp inp vref vg bias_en ib vdd vss opamp
-xpre rfin_p rfin_n pre_p pre_n ipre vdd vss preamp
-xload pre_p pre_n vdd coil_ct l=13n
-xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b vss gate_net
-xcore g1a g1b g2a g2b g3a g3b g4a g4b
-+ d1a d1b d2a d2b d3a d3b d4a d4b
-+ x1a x1b x2a x2b x3a x3b x4a x4b
-+ c12 c23 c34 c41
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss core
-xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
-xring c12 c23 c34 c41 vss ring
-xdat d1a d1b d2a d2b d3a d3b d4a d4b vdd rfout_p rfout_n dat
-xdecap vdd vss decap
+xrf rfin_p rfin_n rfout_p rfout_n ipre vg
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss rf_chain
 
 * loop break at the op-amp input
 lbrk vrep inp 1e6

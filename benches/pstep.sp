@@ -22,12 +22,12 @@ bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 .options method=gear reltol=1e-4
 .save v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
 + v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss)
-+ v(xdut.d1a) v(xdut.d1b) v(xdut.d2a) v(xdut.d2b) v(xdut.d3a) v(xdut.d3b) v(xdut.d4a) v(xdut.d4b)
-+ v(xdut.pre_p) v(xdut.pre_n)
-+ l.xdut.xdat.lp1a#branch l.xdut.xdat.lp1b#branch l.xdut.xdat.lp2a#branch l.xdut.xdat.lp2b#branch
-+ l.xdut.xdat.lp3a#branch l.xdut.xdat.lp3b#branch l.xdut.xdat.lp4a#branch l.xdut.xdat.lp4b#branch
-+ l.xdut.xring.x12.l1#branch l.xdut.xring.x23.l1#branch l.xdut.xring.x34.l1#branch l.xdut.xring.x41.l1#branch
-+ l.xdut.xring.xs12.l1#branch l.xdut.xring.xs23.l1#branch l.xdut.xring.xs34.l1#branch l.xdut.xring.xs41.l1#branch
++ v(xdut.xrf.d1a) v(xdut.xrf.d1b) v(xdut.xrf.d2a) v(xdut.xrf.d2b) v(xdut.xrf.d3a) v(xdut.xrf.d3b) v(xdut.xrf.d4a) v(xdut.xrf.d4b)
++ v(xdut.xrf.pre_p) v(xdut.xrf.pre_n)
++ l.xdut.xrf.xdat.lp1a#branch l.xdut.xrf.xdat.lp1b#branch l.xdut.xrf.xdat.lp2a#branch l.xdut.xrf.xdat.lp2b#branch
++ l.xdut.xrf.xdat.lp3a#branch l.xdut.xrf.xdat.lp3b#branch l.xdut.xrf.xdat.lp4a#branch l.xdut.xrf.xdat.lp4b#branch
++ l.xdut.xrf.xring.x12.l1#branch l.xdut.xrf.xring.x23.l1#branch l.xdut.xrf.xring.x34.l1#branch l.xdut.xrf.xring.x41.l1#branch
++ l.xdut.xrf.xring.xs12.l1#branch l.xdut.xrf.xring.xs23.l1#branch l.xdut.xrf.xring.xs34.l1#branch l.xdut.xrf.xring.xs41.l1#branch
 
 .control
 set num_threads=1
@@ -38,29 +38,29 @@ while round < 2
   tran 5p 309.4n 0 5p
 
   * drains, preamp, network and ring currents under the measurement's names
-  let d1a = v(xdut.d1a)
-  let d1b = v(xdut.d1b)
-  let d2a = v(xdut.d2a)
-  let d2b = v(xdut.d2b)
-  let d3a = v(xdut.d3a)
-  let d3b = v(xdut.d3b)
-  let d4a = v(xdut.d4a)
-  let d4b = v(xdut.d4b)
-  let pre_p = v(xdut.pre_p)
-  let pre_n = v(xdut.pre_n)
-  let vsd1a = l.xdut.xdat.lp1a#branch
-  let vsd1b = -l.xdut.xdat.lp1b#branch
-  let vsd2a = l.xdut.xdat.lp2a#branch
-  let vsd2b = -l.xdut.xdat.lp2b#branch
-  let vsd3a = l.xdut.xdat.lp3a#branch
-  let vsd3b = -l.xdut.xdat.lp3b#branch
-  let vsd4a = l.xdut.xdat.lp4a#branch
-  let vsd4b = -l.xdut.xdat.lp4b#branch
+  let d1a = v(xdut.xrf.d1a)
+  let d1b = v(xdut.xrf.d1b)
+  let d2a = v(xdut.xrf.d2a)
+  let d2b = v(xdut.xrf.d2b)
+  let d3a = v(xdut.xrf.d3a)
+  let d3b = v(xdut.xrf.d3b)
+  let d4a = v(xdut.xrf.d4a)
+  let d4b = v(xdut.xrf.d4b)
+  let pre_p = v(xdut.xrf.pre_p)
+  let pre_n = v(xdut.xrf.pre_n)
+  let vsd1a = l.xdut.xrf.xdat.lp1a#branch
+  let vsd1b = -l.xdut.xrf.xdat.lp1b#branch
+  let vsd2a = l.xdut.xrf.xdat.lp2a#branch
+  let vsd2b = -l.xdut.xrf.xdat.lp2b#branch
+  let vsd3a = l.xdut.xrf.xdat.lp3a#branch
+  let vsd3b = -l.xdut.xrf.xdat.lp3b#branch
+  let vsd4a = l.xdut.xrf.xdat.lp4a#branch
+  let vsd4b = -l.xdut.xrf.xdat.lp4b#branch
   let vsct = -(vsd1a+vsd1b+vsd2a+vsd2b+vsd3a+vsd3b+vsd4a+vsd4b)
-  let vc12 = l.xdut.xring.x12.l1#branch - l.xdut.xring.x41.l1#branch + l.xdut.xring.xs12.l1#branch
-  let vc23 = l.xdut.xring.x23.l1#branch - l.xdut.xring.x12.l1#branch + l.xdut.xring.xs23.l1#branch
-  let vc34 = l.xdut.xring.x34.l1#branch - l.xdut.xring.x23.l1#branch + l.xdut.xring.xs34.l1#branch
-  let vc41 = l.xdut.xring.x41.l1#branch - l.xdut.xring.x34.l1#branch + l.xdut.xring.xs41.l1#branch
+  let vc12 = l.xdut.xrf.xring.x12.l1#branch - l.xdut.xrf.xring.x41.l1#branch + l.xdut.xrf.xring.xs12.l1#branch
+  let vc23 = l.xdut.xrf.xring.x23.l1#branch - l.xdut.xrf.xring.x12.l1#branch + l.xdut.xrf.xring.xs23.l1#branch
+  let vc34 = l.xdut.xrf.xring.x34.l1#branch - l.xdut.xrf.xring.x23.l1#branch + l.xdut.xrf.xring.xs34.l1#branch
+  let vc41 = l.xdut.xrf.xring.x41.l1#branch - l.xdut.xrf.xring.x34.l1#branch + l.xdut.xrf.xring.xs41.l1#branch
   settype current vsct vc12 vc23 vc34 vc41
 
   * high range first, then low range

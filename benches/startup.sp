@@ -9,7 +9,7 @@ vrange range_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vsrc_p src_p 0 0
 vsrc_n src_n 0 0
 .options method=gear reltol=1e-4
-.save i(vvdd) v(en) l.xdut.xdat.lp1a#branch l.xdut.xdat.lp2a#branch
+.save i(vvdd) v(en) l.xdut.xrf.xdat.lp1a#branch l.xdut.xrf.xdat.lp2a#branch
 + @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 .control
 set num_threads=1
@@ -32,8 +32,8 @@ meas tran ipeak max idd from=100n to=3u
 let ipeak_enable_ma = ipeak*1000
 
 * core idle per device, pair 1 in both ranges and pair 2 off in the low range
-let idev1 = -l.xdut.xdat.lp1a#branch
-let idev2 = -l.xdut.xdat.lp2a#branch
+let idev1 = -l.xdut.xrf.xdat.lp1a#branch
+let idev2 = -l.xdut.xrf.xdat.lp2a#branch
 meas tran idev_high avg idev1 from=2.9u to=3u
 meas tran idev_low avg idev1 from=4.4u to=4.5u
 meas tran idev_off avg idev2 from=4.4u to=4.5u

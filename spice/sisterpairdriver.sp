@@ -8,14 +8,10 @@
 .include $ROOT/spice/ring.sp
 .include $ROOT/spice/decap.sp
 
-.subckt sisterpairdriver rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss
-
-* control
-xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
-
-* bias
-xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
-xamp vrep vref vg bias_en ib vdd vss opamp
+* RF chain: everything but the control decode and the bias loop, so that
+* the loop bench can open the loop at the op-amp input around the same chain.
+.subckt rf_chain rfin_p rfin_n rfout_p rfout_n ipre vg
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss
 
 * preamp and its centre-tapped load
 xpre rfin_p rfin_n pre_p pre_n ipre vdd vss preamp
@@ -34,4 +30,18 @@ xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
 xring c12 c23 c34 c41 vss ring
 xdat d1a d1b d2a d2b d3a d3b d4a d4b vdd rfout_p rfout_n dat
 xdecap vdd vss decap
+.ends rf_chain
+
+.subckt sisterpairdriver rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss
+
+* control
+xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
+
+* bias
+xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
+xamp vrep vref vg bias_en ib vdd vss opamp
+
+* RF chain
+xrf rfin_p rfin_n rfout_p rfout_n ipre vg
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss rf_chain
 .ends sisterpairdriver
