@@ -31,7 +31,7 @@ where the specification expects little change; the design notes say why.
 
 Every figure below is from the schematic (leaf cells netlisted from xschem,
 SPICE above them, estimated wire loads), from the whole `signoff run` that
-`.ci/run` made on a clean clone of commit ba9552e. Later commits change
+`.ci/run` made on a clean clone of commit f04e990. Later commits change
 only documents. No figure is from an
 extracted layout yet, since the core is not drawn, and no figure is from the
 model, which is not built yet. The verdict of that run is `SIGNOFF OPEN`:
@@ -87,10 +87,10 @@ Other figures from the same run (schematic):
 
 The plot was drawn by `scripts/plot_pstep.py` from the tt stepped-power table
 of that run, and the results table by `scripts/results_table.py` from its
-`spec/values.csv`. In that run each bench took, per corner, 2 to 6 s (ac,
-loop), 11 s (startup), 43 s (func) and 6.1 minutes (pstep, both ranges). The
-corners run side by side, and the whole `signoff run` took 379 s on eight
-cores. `.ci/run` prints these times at its end.
+`spec/values.csv`. In that run each bench took, per corner, 3 to 6 s (ac,
+loop), 11 to 13 s (startup), 45 to 47 s (func) and 6.7 to 7.6 minutes (pstep,
+both ranges). The corners run side by side, and the whole `signoff run` took
+468 s on eight cores. `.ci/run` prints these times at its end.
 
 ## Set-up and use
 
@@ -149,6 +149,7 @@ reader of its own.
 | `sisterpairdriver/` | the stepped-power measurement (`python -m sisterpairdriver.pstep`) |
 | `tests/` | tests of the measurement, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | bench run times of the last run, the results table and the gain and PAE plot |
 | `doc/` | the design review and the design notes |
 
 Every coil is a lumped model with Q = 10 at 2.4 GHz, outside the drawn core.
