@@ -65,11 +65,12 @@ while round < 2
 
   * high range first, then low range
   if round = 0
-    write pstep_high.raw v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss) vc12 vc23 vc34 vc41 d1a d1b d2a d2b d3a d3b d4a d4b vsd1a vsd1b vsd2a vsd2b vsd3a vsd3b vsd4a vsd4b vsct pre_p pre_n
-    alter vrange dc=0
+    set rawfile = pstep_high.raw
   else
-    write pstep_low.raw v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss) vc12 vc23 vc34 vc41 d1a d1b d2a d2b d3a d3b d4a d4b vsd1a vsd1b vsd2a vsd2b vsd3a vsd3b vsd4a vsd4b vsct pre_p pre_n
+    set rawfile = pstep_low.raw
   end
+  write $rawfile v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss) vc12 vc23 vc34 vc41 d1a d1b d2a d2b d3a d3b d4a d4b vsd1a vsd1b vsd2a vsd2b vsd3a vsd3b vsd4a vsd4b vsct pre_p pre_n
+  alter vrange dc=0
   let round = round + 1
 end
 .endc

@@ -22,7 +22,7 @@ C {lab_pin.sym} 280 -60 0 0 {name=l2 lab=cg}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=xa}
 C {lab_pin.sym} 320 -60 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=900u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.9 mm: 65 mA peak in ss at -20 C with 1.05 V on the gate at 2.45 GHz, where 0.6 mm gave 30 mA of fundamental} 340 100 0 0 0.2 0.2 {}
+T {0.9 mm: 39 mA of fundamental in ss at -20 C with a 1.05 V gate peak at 2.45 GHz, where 0.6 mm gave 30 mA} 340 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=xa}
 C {lab_pin.sym} 280 60 0 0 {name=l6 lab=ga}
 C {lab_pin.sym} 320 90 0 1 {name=l7 lab=sa}
