@@ -31,7 +31,7 @@ where the specification expects little change; the design notes say why.
 
 Every figure below is from the schematic (leaf cells netlisted from xschem,
 SPICE above them, estimated wire loads), from the whole `signoff run` that
-`.ci/run` made on a clean clone of commit f04e990. Later commits change
+`.ci/run` made on a clean clone of commit 436d948. Later commits change
 only documents. No figure is from an
 extracted layout yet, since the core is not drawn, and no figure is from the
 model, which is not built yet. The verdict of that run is `SIGNOFF OPEN`:
@@ -88,9 +88,9 @@ Other figures from the same run (schematic):
 The plot was drawn by `scripts/plot_pstep.py` from the tt stepped-power table
 of that run, and the results table by `scripts/results_table.py` from its
 `spec/values.csv`. In that run each bench took, per corner, 3 to 6 s (ac,
-loop), 11 to 13 s (startup), 45 to 47 s (func) and 6.7 to 7.6 minutes (pstep,
-both ranges). The corners run side by side, and the whole `signoff run` took
-468 s on eight cores. `.ci/run` prints these times at its end.
+loop), 11 to 13 s (startup), 47 s (func) and 6.6 to 7.1 minutes (pstep, both
+ranges). The corners run side by side, and the whole `signoff run` took 435 s
+on eight cores. `.ci/run` prints these times at its end.
 
 ## Set-up and use
 
