@@ -47,10 +47,8 @@ bench-times:
 	python3 scripts/bench_times.py
 
 # The stack bench feeds sizing and the model, and no row reads it, so
-# signoff run skips it. Run it at every corner to keep its figures.
-stack: netlists venv
-	for corner in tt slow_cold fast_hot; do \
-	  signoff sim signoff/sisterpairdriver.toml stack --corner $$corner --out build/signoff/stack_$$corner || exit 1; \
-	done
+# signoff run skips it. One call runs every corner on one extraction.
+stack: netlists venv layout layout-extracted
+	signoff sim signoff/sisterpairdriver.toml stack --corner tt,slow_cold,fast_hot --out build/signoff/stack
 
 include layout/layout.mk

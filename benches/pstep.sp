@@ -33,9 +33,9 @@ bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 + v(xdut.xrf.x1a) v(xdut.xrf.x1b) v(xdut.xrf.x2a) v(xdut.xrf.x2b) v(xdut.xrf.x3a) v(xdut.xrf.x3b) v(xdut.xrf.x4a) v(xdut.xrf.x4b)
 + v(xdut.xrf.c12) v(xdut.xrf.c23) v(xdut.xrf.c34) v(xdut.xrf.c41)
 + v(xdut.xrf.xcore.cg1) v(xdut.xrf.xcore.cg2) v(xdut.xrf.xcore.cg3) v(xdut.xrf.xcore.cg4)
-+ v(xdut.xrf.xcore.xs1.sa) v(xdut.xrf.xcore.xs1.sm) v(xdut.xrf.xcore.xs1.sb)
-+ v(xdut.xrf.xcore.xs2.sa) v(xdut.xrf.xcore.xs2.sm) v(xdut.xrf.xcore.xs2.sb)
-+ v(xdut.xrf.xcore.xs1.ta) v(xdut.xrf.xcore.xs1.tb) v(xdut.xrf.xcore.xs2.ta) v(xdut.xrf.xcore.xs2.tb)
++ v(xdut.xrf.xcore.xs1_sa) v(xdut.xrf.xcore.xs1_sm) v(xdut.xrf.xcore.xs1_sb)
++ v(xdut.xrf.xcore.xs2_sa) v(xdut.xrf.xcore.xs2_sm) v(xdut.xrf.xcore.xs2_sb)
++ v(xdut.xrf.xcore.xs1_ta) v(xdut.xrf.xcore.xs1_tb) v(xdut.xrf.xcore.xs2_ta) v(xdut.xrf.xcore.xs2_tb)
 + v(xdut.on2_b)
 + v(xdut.xrf.xpre.gp) v(xdut.xrf.xpre.gn) v(xdut.xrf.xpre.cp) v(xdut.xrf.xpre.cn)
 
@@ -121,13 +121,13 @@ while round < 2
   let lv_sw1_vds = v(xdut.xrf.xcore.cg1) - v(vss_chip)
   let lv_sw2_vds = v(xdut.xrf.xcore.cg2) - v(vss_chip)
   let lv_sw2_vgd = v(xdut.on2_b) - v(xdut.xrf.xcore.cg2)
-  let hv_short1a_vds = v(xdut.xrf.xcore.xs1.sa) - v(xdut.xrf.xcore.xs1.sm)
-  let hv_short1b_vds = v(xdut.xrf.xcore.xs1.sm) - v(xdut.xrf.xcore.xs1.sb)
-  let hv_short2a_vds = v(xdut.xrf.xcore.xs2.sa) - v(xdut.xrf.xcore.xs2.sm)
-  let hv_short2b_vds = v(xdut.xrf.xcore.xs2.sm) - v(xdut.xrf.xcore.xs2.sb)
-  let hv_short2_vgs = v(xdut.on2_b) - v(xdut.xrf.xcore.xs2.sa)
-  let hv_trim1_vds = v(xdut.xrf.xcore.xs1.ta) - v(xdut.xrf.xcore.xs1.tb)
-  let hv_trim2_vds = v(xdut.xrf.xcore.xs2.ta) - v(xdut.xrf.xcore.xs2.tb)
+  let hv_short1a_vds = v(xdut.xrf.xcore.xs1_sa) - v(xdut.xrf.xcore.xs1_sm)
+  let hv_short1b_vds = v(xdut.xrf.xcore.xs1_sm) - v(xdut.xrf.xcore.xs1_sb)
+  let hv_short2a_vds = v(xdut.xrf.xcore.xs2_sa) - v(xdut.xrf.xcore.xs2_sm)
+  let hv_short2b_vds = v(xdut.xrf.xcore.xs2_sm) - v(xdut.xrf.xcore.xs2_sb)
+  let hv_short2_vgs = v(xdut.on2_b) - v(xdut.xrf.xcore.xs2_sa)
+  let hv_trim1_vds = v(xdut.xrf.xcore.xs1_ta) - v(xdut.xrf.xcore.xs1_tb)
+  let hv_trim2_vds = v(xdut.xrf.xcore.xs2_ta) - v(xdut.xrf.xcore.xs2_tb)
 
   * preamp and its cascodes
   let lv_prep_vds = v(xdut.xrf.xpre.cp) - v(vss_chip)

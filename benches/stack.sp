@@ -1,10 +1,11 @@
 stack characterisation
-* One pp_pair with its cascode-node coil, figures per device. The gate peak
-* of 1.1 V is the largest the preamp drives.
+* Pair 1 of the core with its cascode-node coils, figures per device, in the
+* high range. The other pairs idle with their drains at the supply. The gate
+* peak of 1.1 V is the largest the preamp drives.
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/xnode.sp
 .param vgd=0.47 vdr={vdd}
-vcg cg 0 {vdd}
+vsup vdd 0 {vdd}
 vda da 0 dc {vdr} ac 0
 edb db 0 da 0 1
 vgt g 0 dc {vgd}
@@ -12,8 +13,13 @@ vga ga g dc 0 ac 0.5
 vgb gb g dc 0 ac 0.5 180
 ixa 0 xa dc 0 ac 0
 ixb 0 xb dc 0 ac 0
-xp ga gb da db xa xb cg 0 0 0 pp_pair
-xx xa xb 0 0 0 0 0 0 xnode
+vidle di 0 {vdd}
+xcore ga gb g g g g g g
++ da db di di di di di di
++ xa xb x2a x2b x3a x3b x4a x4b
++ 0 0 0 0
++ vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 core
+xx xa xb x2a x2b x3a x3b x4a x4b xnode
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

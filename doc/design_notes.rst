@@ -499,20 +499,133 @@ Tool traps met while drawing:
 * A vdd riser on Metal5 overlapped a gate capacitor's bottom plate and
   shorted vdd to vss through the substrate net.
 
-On the extracted core the passives are detuned. The layout couples each drain
-to its cascode node with 3.0 pF, adds 3.7 pF to each drain and 4.3 pF to each
-cascode node, and 3.4 pF to each cascode gate. With the drain-to-node coupling
-the input match could not be brought under -9.1 dB by the output sections,
-cascode-node coils, gate coils, preamp load or feedback resistor (ac sweeps at
-tt, gain 16.1 to 18.1 dB at the best point). With that coupling alone removed
-from the extracted netlist, the match is -15 dB and the gain 13.5 dB with
-1.0 nH sections. The drain and cascode-node buses are therefore redrawn
-before the extracted core replaces the schematic in the models
-configuration. Until then every figure of the driver is from the schematic.
-
 The core's own configuration holds one row on the extracted core, the lowest
 drain current of the eight drains at a 0.3 V drain and a 1.1 V gate: 141.5,
 246.7 and 298.2 mA at slow_cold, tt and fast_hot (extracted), against
 141.5, 247 and 298 mA for one stack of the schematic (stack bench). The
 planted layout fault, the cascode-node join stopped 2 um short, is caught by
 LVS.
+
+The drawn core in the driver
+----------------------------
+
+The models configuration now simulates the merged extraction of the drawn
+core in place of the pair and switch schematics, and the passives around it
+are retuned to it. Every driver figure in the README is from that netlist.
+
+Most of the drain-to-cascode-node coupling belongs to the kit device itself,
+whose source and drain strips interleave along every finger. One 50 um unit
+of five fingers extracted 10.4 fF from drain to source with the first straps,
+metal3 plates over each half of the fingers, and 8.5 fF with metal3 bars over
+the strips' far ends only (Magic, the unit cell alone). Over the 240 units and
+their buses that is 3.0 pF per drain with plates and 2.5 pF with bars, and
+the bars are kept.
+
+The first retune on the extracted core swept the cascode-node coils from 0.7
+to 1.0 nH with 0.9 nH sections and found no input match better than -9.1 dB.
+A wider sweep found it at 0.95 nH sections with 0.85 nH cascode-node coils.
+With 2.1 nH gate coils and a 3 nH preamp load the ac bench gives 14.5 to
+17.4 dB of gain and -12.3 dB or better of input match over the three corners,
+30.4 to 31.7 ohm per drain and a network efficiency of 0.72 to 0.76 in the
+high range (ac dev runs on the extracted core, before the sign-off run).
+
+Neutralising capacitors from each gate to the antiphase cascode node (0.49 pF)
+were tried first and gave -17.6 dB of match at tt. They also fed the cascode
+node's class-AB waveform into the gates. At slow_cold the preamp was then
+1.9 dB compressed at the driver's 1 dB point, op1db_high fell to 13.2 dBm and
+PAE to 12.3% (pstep dev run, extracted), so they were dropped.
+
+The stack bench now drives pair 1 of the core, with its range switch and
+cross-connected capacitors, instead of a lone pair. Its figures at idle,
+from dev runs of the bench on the schematic core and on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - slow_cold schematic
+     - slow_cold extracted
+     - fast_hot schematic
+     - fast_hot extracted
+   * - transconductance (mS)
+     - 57.3
+     - 48.0
+     - 64.8
+     - 54.1
+     - 52.0
+     - 43.6
+   * - drain loss (mS)
+     - 7.14
+     - 0.24
+     - 7.51
+     - -0.21
+     - 6.80
+     - 0.83
+   * - drain capacitance (pF)
+     - 5.88
+     - 8.37
+     - 6.07
+     - 8.60
+     - 5.69
+     - 8.13
+   * - cascode-node capacitance (pF)
+     - 7.87
+     - 11.5
+     - 8.33
+     - 12.0
+     - 7.44
+     - 11.1
+   * - drain current at 0.3 V, 1.1 V gate (mA)
+     - 246.7
+     - 246.7
+     - 141.5
+     - 141.5
+     - 298.2
+     - 298.2
+
+On the schematic most of the drain loss is the range switch's. On the
+extracted core the drain-to-node coupling sends part of the drain current
+back through the cascode, and the net loss falls near zero, slightly negative
+at slow_cold, which the 31 ohm load swamps.
+
+Cascode-node stress on the drawn core
+-------------------------------------
+
+On the extracted core the cascode node rises while its cascode is off,
+because the drain pulls it up through the coupling above. At fast_hot on the
+top step the common-source gate falls to -0.74 V while its drain stands at
+1.43 V, 2.06 V across the gate and drain, where the schematic reached 1.26 V.
+The lv_stress row is missed at tt and fast_hot and stays pending. Each attempt
+below is pstep on the extracted core (dev runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest LV voltage at fast_hot (V)
+     - PAE at slow_cold (%)
+   * - No compensation (this design)
+     - 2.01
+     - 15.04
+   * - 0.49 pF from each gate to the antiphase cascode node
+     - 2.08
+     - 12.3
+   * - 1.0 pF from each drain to the antiphase cascode node, 0.8 nH sections, 0.65 nH node coils
+     - 1.81
+     - 14.3
+   * - 1.5 pF from each drain to the antiphase cascode node, 0.75 nH sections, 0.6 nH node coils
+     - 1.62
+     - 13.3
+
+A drain-to-antiphase-node capacitor as large as the coupling cancels it in the
+differential mode, but it also loads each drain, so the sections must shrink
+and the pairs carry more current, and PAE at slow_cold, a row of the
+specification, falls below 15%. With the full 2.5 pF the gain at tt is at best
+14.4 dB. The design keeps no compensation. What remains is a device change,
+such as a common-source device that takes the gate-drain voltage, which waits
+until the whole specification is built.
+
+At slow_cold the range step on the extracted core is 3.44 dB in the dev run,
+against 3.29 dB on the schematic, for the cause given in the fourth attempt.

@@ -197,17 +197,20 @@ proc mos_unit {model wf l nf tie} {
     load $name
     place $device 0 0
 
-    # Straps over the source and drain strips
+    # Drain and source bars across the strips' far ends
+    # Bars rather than plates over each half keep metal3 off the other net's
+    # strips, which would couple the cascode's drain to its source.
     set pitch [expr {$l + 0.38}]
     set half [expr {$wf / 2.0}]
-    rect metal3 [expr {-$ww / 2}] 0.25 [expr {$ww / 2}] [expr {$half - 0.4}]
-    rect metal3 [expr {-$ww / 2}] -0.25 [expr {$ww / 2}] [expr {-$half + 0.4}]
+    set inner [expr {max(0.25, $half - 1.6)}]
+    rect metal3 [expr {-$ww / 2}] $inner [expr {$ww / 2}] [expr {$half - 0.4}]
+    rect metal3 [expr {-$ww / 2}] -$inner [expr {$ww / 2}] [expr {-$half + 0.4}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {-$nf * $pitch / 2.0 + $k * $pitch}]
         if {$k % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] 0.45 [expr {$x + 0.1}] [expr {$half - 0.6}]
+            rect via2 [expr {$x - 0.1}] [expr {$inner + 0.2}] [expr {$x + 0.1}] [expr {$half - 0.6}]
         } else {
-            rect via2 [expr {$x - 0.1}] -0.45 [expr {$x + 0.1}] [expr {-$half + 0.6}]
+            rect via2 [expr {$x - 0.1}] [expr {-$inner - 0.2}] [expr {$x + 0.1}] [expr {-$half + 0.6}]
         }
     }
 
@@ -219,9 +222,9 @@ proc mos_unit {model wf l nf tie} {
         set lw [expr {min(1.2, $slot - 0.9)}]
         rect metal4 [expr {$x - $lw / 2}] $yb [expr {$x + $lw / 2}] $yt
         if {$i % 2 == 0} {
-            rect via3 [expr {$x - $lw / 2 + 0.1}] 0.35 [expr {$x + $lw / 2 - 0.1}] [expr {$half - 0.5}]
+            rect via3 [expr {$x - $lw / 2 + 0.1}] [expr {$inner + 0.1}] [expr {$x + $lw / 2 - 0.1}] [expr {$half - 0.5}]
         } else {
-            rect via3 [expr {$x - $lw / 2 + 0.1}] -0.35 [expr {$x + $lw / 2 - 0.1}] [expr {-$half + 0.5}]
+            rect via3 [expr {$x - $lw / 2 + 0.1}] [expr {-$inner - 0.1}] [expr {$x + $lw / 2 - 0.1}] [expr {-$half + 0.5}]
         }
     }
 

@@ -10,9 +10,10 @@ DECK = ROOT / "benches" / "mismatch.sp"
 PAIRS = (1, 2, 3, 4)
 
 # Per-drain load of the high range
-# The lowest over the corners that the ac bench prints (26.0 to 26.7 ohm), so
-# the figure errs high; the model's own block run replaces it.
-LOAD_OHMS = 26.0
+# The lowest over the corners that the ac bench prints on the extracted core
+# (30.4 to 31.7 ohm), so the figure errs high; the model's own block run
+# replaces it.
+LOAD_OHMS = 30.0
 
 
 def pair_imbalances(figures):
