@@ -523,11 +523,16 @@ the bars are kept.
 
 The first retune on the extracted core swept the cascode-node coils from 0.7
 to 1.0 nH with 0.9 nH sections and found no input match better than -9.1 dB.
-A wider sweep found it at 0.95 nH sections with 0.85 nH cascode-node coils.
-With 2.1 nH gate coils and a 3 nH preamp load the ac bench gives 14.5 to
-17.4 dB of gain and -12.3 dB or better of input match over the three corners,
-30.4 to 31.7 ohm per drain and a network efficiency of 0.72 to 0.76 in the
-high range (ac dev runs on the extracted core, before the sign-off run).
+A wider sweep found it with 0.85 nH cascode-node coils and a 3 nH preamp load.
+The first tune, with 0.95 nH sections and 2.1 nH gate coils, held every row
+at the three corners in a whole clean-clone CI run (commit 1fb2b9f), but the
+high range's match was -9.74 dB at the crossing of slow devices, 1.08 V and
+85 C. An ac sweep at the three corners and the four crossings together then
+chose 0.9 nH sections and 2.05 nH gate coils, which hold gain and match with
+at least 0.7 dB to spare at all seven: gain 13.88 to 17.25 dB, match -10.70 dB
+or better, 29.5 to 30.8 ohm per drain and a network efficiency of 0.71 to
+0.75 in the high range (ac dev runs on the extracted core). That crossing is
+kept as a row of the project's own configuration (``s11_high_slow_hot``).
 
 Neutralising capacitors from each gate to the antiphase cascode node (0.49 pF)
 were tried first and gave -17.6 dB of match at tt. They also fed the cascode
@@ -595,10 +600,13 @@ Cascode-node stress on the drawn core
 
 On the extracted core the cascode node rises while its cascode is off,
 because the drain pulls it up through the coupling above. At fast_hot on the
-top step the common-source gate falls to -0.74 V while its drain stands at
-1.43 V, 2.06 V across the gate and drain, where the schematic reached 1.26 V.
+high range's top step the common-source gate falls to -0.75 V while its drain
+stands at 1.30 V, 1.92 V across the gate and drain (2.10 V in the low range),
+where the schematic reached 1.26 V. The gate-drain voltage passes 1.6 V about
+2 dB above the high range's 1 dB point.
 The lv_stress row is missed at tt and fast_hot and stays pending. Each attempt
-below is pstep on the extracted core (dev runs):
+below is pstep on the extracted core (dev runs). The three compensations
+were tried on the 0.95 nH tune.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +614,10 @@ below is pstep on the extracted core (dev runs):
    * - Attempt
      - Largest LV voltage at fast_hot (V)
      - PAE at slow_cold (%)
-   * - No compensation (this design)
+   * - No compensation, 0.9 nH sections (this design)
+     - 2.10
+     - 16.9
+   * - No compensation, 0.95 nH sections
      - 2.01
      - 15.04
    * - 0.49 pF from each gate to the antiphase cascode node
@@ -627,5 +638,5 @@ specification, falls below 15%. With the full 2.5 pF the gain at tt is at best
 such as a common-source device that takes the gate-drain voltage, which waits
 until the whole specification is built.
 
-At slow_cold the range step on the extracted core is 3.44 dB in the dev run,
+At slow_cold the range step on the extracted core is 3.71 dB in the dev run,
 against 3.29 dB on the schematic, for the cause given in the fourth attempt.

@@ -11,9 +11,9 @@ PAIRS = (1, 2, 3, 4)
 
 # Per-drain load of the high range
 # The lowest over the corners that the ac bench prints on the extracted core
-# (30.4 to 31.7 ohm), so the figure errs high; the model's own block run
+# (29.5 to 30.8 ohm), so the figure errs high; the model's own block run
 # replaces it.
-LOAD_OHMS = 30.0
+LOAD_OHMS = 29.0
 
 
 def pair_imbalances(figures):

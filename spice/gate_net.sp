@@ -12,14 +12,14 @@ xc4a pre_p g4a cap_cmim w=65u l=65u m=1
 xc4b pre_n g4b cap_cmim w=65u l=65u m=1
 
 * gate coils, antiphase pairs
-xl1a g1a j41 coil l=2.1n $ with the preamp load coil, tunes the gates of the drawn core to 2.45 GHz
-xl4b g4b j41 coil l=2.1n
-xl1b g1b j12 coil l=2.1n
-xl2a g2a j12 coil l=2.1n
-xl2b g2b j23 coil l=2.1n
-xl3a g3a j23 coil l=2.1n
-xl3b g3b j34 coil l=2.1n
-xl4a g4a j34 coil l=2.1n
+xl1a g1a j41 coil l=2.05n $ with the preamp load coil, tunes the gates of the drawn core to 2.45 GHz
+xl4b g4b j41 coil l=2.05n
+xl1b g1b j12 coil l=2.05n
+xl2a g2a j12 coil l=2.05n
+xl2b g2b j23 coil l=2.05n
+xl3a g3a j23 coil l=2.05n
+xl3b g3b j34 coil l=2.05n
+xl4a g4a j34 coil l=2.05n
 
 * junction bias resistors
 xr41 vg j41 vss rsil w=1u l=284u b=0 m=1 $ 2 kohm: isolates the bias amplifier

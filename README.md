@@ -119,9 +119,11 @@ leaf netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the
 kit's DRC deck and matches its schematic in LVS. Its own configuration,
 `signoff/core.toml`, holds one row on the extracted core (the lowest drain
 current of the eight drains at the knee) and catches a planted layout fault.
-The driver's rows are still judged on the schematic core, because the drawn
-wiring couples each drain to its cascode node with 3.0 pF and detunes the
-passives. `signoff/pending` says what is left.
+The driver's configuration simulates the core from this extraction, merged
+back to the schematic's 80 instances with every capacitance kept. The drawn
+wiring couples each drain to its cascode node with 2.5 pF, mostly through the
+kit device's own strips, and the passives around the core are tuned with it.
+`signoff/pending` says what is left.
 
 ## Set-up and use
 
@@ -173,7 +175,7 @@ measurement reads ngspice raw files with `spicelib` (from PyPI).
 
 Each corner of the source ring carries the dc and second-harmonic current of
 two devices, so the ground connection of the corners must be short: with
-0.3 nH per corner strap the range step falls to 3.3 dB at slow_cold.
+0.3 nH per corner strap the range step falls to 3.4 dB at slow_cold.
 
 ## Benches
 
@@ -185,8 +187,8 @@ two devices, so the ground connection of the corners must be short: with
 | loop | deck | bias loop phase margin in both ranges |
 | prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback, differential and common mode, source centre grounded and floating |
 | func | deck | gain of the whole driver enabled through its pins |
-| hd2 | command, `python -m sisterpairdriver.hd2` | pair imbalance from the mismatch bench at 20 fixed seeds, second harmonic from the model |
-| stack | deck (`make stack`) | stack current at the knee, gm, drain and cascode-node capacitance, drain loss |
+| hd2 | command, `python -m sisterpairdriver.hd2` | pair imbalance of the extracted core from the mismatch bench at 20 fixed seeds, second harmonic from the model |
+| stack | deck (`make stack`) | pair 1 of the core with its range switch: stack current at the knee, gm, drain and cascode-node capacitance, drain loss |
 | core_stack | deck, core configuration | lowest drain current of the extracted core at the knee |
 
 ## Files
