@@ -640,3 +640,71 @@ until the whole specification is built.
 
 At slow_cold the range step on the extracted core is 3.71 dB in the dev run,
 against 3.29 dB on the schematic, for the cause given in the fourth attempt.
+
+Crossings on the drawn core
+---------------------------
+
+The short benches were run once more at the four crossings, outside CI, on
+the extracted core with the final tune (commit 7729b03, one ``signoff sim``
+of ac, loop, startup, stack and prestab). Every row that they print holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - gain, lowest and highest in band (dB)
+     - 14.15, 15.26
+     - 13.88, 14.48
+     - 14.29, 15.08
+     - 16.24, 17.02
+   * - input return loss, high and low range (dB)
+     - -10.86, -12.27
+     - -16.24, -11.99
+     - -13.22, -10.70
+     - -12.92, -11.51
+   * - low-range gain at 2.45 GHz (dB)
+     - 12.48
+     - 11.24
+     - 12.98
+     - 13.33
+   * - drain-load angle of pair 1, high and low range (deg)
+     - 6.4, 14.7
+     - 13.8, 24.6
+     - 11.8, 22.7
+     - 13.6, 25.4
+   * - bias loop phase margin, high and low range (deg)
+     - 72.8, 72.1
+     - 64.0, 63.3
+     - 65.0, 64.3
+     - 75.7, 75.0
+   * - preamp loop margin, worst case (deg)
+     - 50.9
+     - 50.8
+     - 58.2
+     - 47.4
+   * - settling after enable (us)
+     - 0.76
+     - 0.62
+     - 0.88
+     - 0.52
+   * - quiescent current, high and low range (mA)
+     - 42.1, 29.6
+     - 43.2, 30.4
+     - 41.7, 29.6
+     - 44.5, 31.7
+   * - stack current at a 0.3 V drain, 1.1 V gate (mA)
+     - 131.4
+     - 209.4
+     - 141.5
+     - 298.2
+
+The thinnest margins are the low-range match at slow_bcs (0.7 dB) and the
+high-range match at slow_hot (0.86 dB), which is now a row of its own. With
+fast devices the low range's drain load leans 23 to 25 degrees inductive,
+past the 20 degrees the trim aims at. The trim was sized on the schematic and
+has not been resized for the extracted core. The stepped-power bench was not
+run at the crossings.

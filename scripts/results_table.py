@@ -27,7 +27,7 @@ def worst(row, old, new):
 
 def main():
     if len(sys.argv) < 3:
-        print("usage: results_table.py VALUES.csv CONFIG.toml [CONFIG.toml ...]", file=sys.stderr)
+        print("usage: results_table.py VALUES.csv CONFIG.toml [CONFIG.toml ...] (run from the project root)", file=sys.stderr)
         return 2
     values_path = Path(sys.argv[1])
     if not values_path.exists():
@@ -35,7 +35,17 @@ def main():
         return 1
     rows = []
     for config in sys.argv[2:]:
-        rows += tomllib.loads(Path(config).read_text()).get("spec", [])
+        data = tomllib.loads(Path(config).read_text())
+        included = data.get("include", [])
+        specs = []
+        for path in [included] if isinstance(included, str) else included:
+            specs += tomllib.loads(Path(path).read_text()).get("spec", [])
+        specs += data.get("spec", [])
+
+        # signoff labels a run "schematic" even where a cell comes from its extraction
+        cells = [data.get("library", {})] + data.get("cell", [])
+        drawn = any(cell.get("extracted") for cell in cells)
+        rows += [dict(row, drawn=drawn) for row in specs]
     by_name = {row["name"]: row for row in rows}
 
     # Collect values by row and corner, the worst sample where there are several
@@ -58,6 +68,8 @@ def main():
                 cells.append("–")
                 continue
             value, netlist = found
+            if row["drawn"] and netlist in ("schematic", "configured"):
+                netlist = "extracted core"
             low = row.get("min", float("-inf"))
             high = row.get("max", float("inf"))
             mark = "" if low <= value <= high else " (miss)"

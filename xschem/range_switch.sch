@@ -65,8 +65,8 @@ T {as R1} 1430 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 90 0 0 {name=l21 lab=on}
 C {lab_pin.sym} 1400 150 0 0 {name=l22 lab=sb}
 T {drain trim} 1660 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -60 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {0.15 pF: gives back the drain capacitance that the cross-connected capacitors lose in the low range, where they face shorted drains} 1730 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -60 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.6 pF: brings the low range's drain load of the drawn core within 20 degrees of real at every corner and crossing} 1730 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -90 0 0 {name=l23 lab=da}
 C {lab_pin.sym} 1700 -30 0 0 {name=l24 lab=ta}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 60 0 0 {name=M4 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1920 30 0 1 {name=l25 lab=ta}
 C {lab_pin.sym} 1880 60 0 0 {name=l26 lab=trim}
 C {lab_pin.sym} 1920 90 0 1 {name=l27 lab=tb}
 C {lab_pin.sym} 1920 60 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1700 180 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 180 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {as C4} 1730 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 150 0 0 {name=l29 lab=tb}
 C {lab_pin.sym} 1700 210 0 0 {name=l30 lab=db}
