@@ -524,15 +524,22 @@ the bars are kept.
 The first retune on the extracted core swept the cascode-node coils from 0.7
 to 1.0 nH with 0.9 nH sections and found no input match better than -9.1 dB.
 A wider sweep found it with 0.85 nH cascode-node coils and a 3 nH preamp load.
-The first tune, with 0.95 nH sections and 2.1 nH gate coils, held every row
-at the three corners in a whole clean-clone CI run (commit 1fb2b9f), but the
-high range's match was -9.74 dB at the crossing of slow devices, 1.08 V and
-85 C. An ac sweep at the three corners and the four crossings together then
+The first tune, with 0.95 nH sections and 2.1 nH gate coils, held gain and
+match at the three corners in a whole clean-clone CI run (commit 1fb2b9f),
+but the high range's match was -9.74 dB at the crossing of slow devices,
+1.08 V and 85 C. An ac sweep at the three corners and the four crossings together then
 chose 0.9 nH sections and 2.05 nH gate coils, which hold gain and match with
 at least 0.7 dB to spare at all seven: gain 13.88 to 17.25 dB, match -10.70 dB
 or better, 29.5 to 30.8 ohm per drain and a network efficiency of 0.71 to
 0.75 in the high range (ac dev runs on the extracted core). That crossing is
 kept as a row of the project's own configuration (``s11_high_slow_hot``).
+
+The drain trim was sized on the schematic at 0.15 pF per side. On the
+extracted core it left the low range's drain load 19 to 29 degrees inductive
+at the three corners (CI run on commit 7729b03). At 0.6 pF per side the load
+is within 13 degrees of real at the three corners and the four crossings, the
+low range's network efficiency falls from about 0.58 to 0.55, and the range
+step at slow_cold rises from 3.71 to 4.36 dB (ac and pstep dev runs).
 
 Neutralising capacitors from each gate to the antiphase cascode node (0.49 pF)
 were tried first and gave -17.6 dB of match at tt. They also fed the cascode
@@ -541,8 +548,10 @@ node's class-AB waveform into the gates. At slow_cold the preamp was then
 PAE to 12.3% (pstep dev run, extracted), so they were dropped.
 
 The stack bench now drives pair 1 of the core, with its range switch and
-cross-connected capacitors, instead of a lone pair. Its figures at idle,
-from dev runs of the bench on the schematic core and on the extracted core:
+cross-connected capacitors, instead of a lone pair. Its figures at idle on the
+extracted core are from ``make stack`` in the CI run on commit 1015af0, and
+on the schematic core from the same bench with ``--schematic`` on the same
+commit:
 
 .. list-table::
    :header-rows: 1
@@ -562,19 +571,19 @@ from dev runs of the bench on the schematic core and on the extracted core:
      - 52.0
      - 43.6
    * - drain loss (mS)
-     - 7.14
-     - 0.24
-     - 7.51
-     - -0.21
-     - 6.80
-     - 0.83
+     - 7.32
+     - 0.42
+     - 7.69
+     - -0.03
+     - 6.98
+     - 1.00
    * - drain capacitance (pF)
-     - 5.88
-     - 8.37
-     - 6.07
-     - 8.60
-     - 5.69
-     - 8.13
+     - 5.90
+     - 8.40
+     - 6.08
+     - 8.63
+     - 5.71
+     - 8.16
    * - cascode-node capacitance (pF)
      - 7.87
      - 11.5
@@ -592,8 +601,8 @@ from dev runs of the bench on the schematic core and on the extracted core:
 
 On the schematic most of the drain loss is the range switch's. On the
 extracted core the drain-to-node coupling sends part of the drain current
-back through the cascode, and the net loss falls near zero, slightly negative
-at slow_cold, which the 31 ohm load swamps.
+back through the cascode, and the net loss falls to 1 mS or less, slightly
+negative at slow_cold, which the 30 ohm load swamps.
 
 Cascode-node stress on the drawn core
 -------------------------------------
@@ -602,8 +611,8 @@ On the extracted core the cascode node rises while its cascode is off,
 because the drain pulls it up through the coupling above. At fast_hot on the
 high range's top step the common-source gate falls to -0.75 V while its drain
 stands at 1.30 V, 1.92 V across the gate and drain (2.10 V in the low range),
-where the schematic reached 1.26 V. The gate-drain voltage passes 1.6 V about
-2 dB above the high range's 1 dB point.
+where the schematic reached 1.26 V (dev run before the trim was resized). The
+gate-drain voltage passes 1.6 V about 2 dB above the high range's 1 dB point.
 The lv_stress row is missed at tt and fast_hot and stays pending. Each attempt
 below is pstep on the extracted core (dev runs). The three compensations
 were tried on the 0.95 nH tune.
@@ -614,7 +623,10 @@ were tried on the 0.95 nH tune.
    * - Attempt
      - Largest LV voltage at fast_hot (V)
      - PAE at slow_cold (%)
-   * - No compensation, 0.9 nH sections (this design)
+   * - No compensation, 0.9 nH sections, 0.6 pF trim (this design)
+     - 2.04
+     - 16.6
+   * - No compensation, 0.9 nH sections, 0.15 pF trim
      - 2.10
      - 16.9
    * - No compensation, 0.95 nH sections
@@ -638,15 +650,16 @@ specification, falls below 15%. With the full 2.5 pF the gain at tt is at best
 such as a common-source device that takes the gate-drain voltage, which waits
 until the whole specification is built.
 
-At slow_cold the range step on the extracted core is 3.71 dB in the dev run,
-against 3.29 dB on the schematic, for the cause given in the fourth attempt.
+At slow_cold the range step on the extracted core is 4.36 dB (CI run on
+commit 1015af0), against 3.29 dB on the schematic, still short of 4.5 dB for
+the cause given in the fourth attempt.
 
 Crossings on the drawn core
 ---------------------------
 
 The short benches were run once more at the four crossings, outside CI, on
-the extracted core with the final tune (commit 7729b03, one ``signoff sim``
-of ac, loop, startup, stack and prestab). Every row that they print holds.
+the extracted core as it stands (commit 1015af0, one ``signoff sim`` of ac,
+loop, startup, stack and prestab). Every row that they print holds.
 
 .. list-table::
    :header-rows: 1
@@ -657,25 +670,25 @@ of ac, loop, startup, stack and prestab). Every row that they print holds.
      - slow_bcs
      - fast_wcs
    * - gain, lowest and highest in band (dB)
-     - 14.15, 15.26
-     - 13.88, 14.48
-     - 14.29, 15.08
-     - 16.24, 17.02
+     - 13.99, 15.21
+     - 13.77, 14.42
+     - 14.12, 15.02
+     - 16.28, 16.97
    * - input return loss, high and low range (dB)
-     - -10.86, -12.27
-     - -16.24, -11.99
-     - -13.22, -10.70
-     - -12.92, -11.51
+     - -10.80, -13.01
+     - -16.06, -12.88
+     - -13.47, -11.68
+     - -12.79, -12.62
    * - low-range gain at 2.45 GHz (dB)
-     - 12.48
-     - 11.24
-     - 12.98
-     - 13.33
+     - 11.27
+     - 11.22
+     - 12.47
+     - 13.37
    * - drain-load angle of pair 1, high and low range (deg)
-     - 6.4, 14.7
-     - 13.8, 24.6
-     - 11.8, 22.7
-     - 13.6, 25.4
+     - 5.0, -4.2
+     - 12.3, 8.1
+     - 10.1, 4.6
+     - 12.2, 5.4
    * - bias loop phase margin, high and low range (deg)
      - 72.8, 72.1
      - 64.0, 63.3
@@ -684,7 +697,7 @@ of ac, loop, startup, stack and prestab). Every row that they print holds.
    * - preamp loop margin, worst case (deg)
      - 50.9
      - 50.8
-     - 58.2
+     - 58.3
      - 47.4
    * - settling after enable (us)
      - 0.76
@@ -702,9 +715,5 @@ of ac, loop, startup, stack and prestab). Every row that they print holds.
      - 141.5
      - 298.2
 
-The thinnest margins are the low-range match at slow_bcs (0.7 dB) and the
-high-range match at slow_hot (0.86 dB), which is now a row of its own. With
-fast devices the low range's drain load leans 23 to 25 degrees inductive,
-past the 20 degrees the trim aims at. The trim was sized on the schematic and
-has not been resized for the extracted core. The stepped-power bench was not
-run at the crossings.
+The thinnest margin is the high range's match at slow_hot (0.8 dB), which is
+a row of its own. The stepped-power bench was not run at the crossings.

@@ -38,7 +38,7 @@ def main():
     for axis in (gain_axis, pae_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"Stepped-power transient, schematic ({Path(sys.argv[1]).name})", fontsize=9)
+    figure.suptitle(f"Stepped-power transient, extracted core ({Path(sys.argv[1]).name})", fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=90)
     print(f"plot_pstep: wrote {sys.argv[2]}")

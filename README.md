@@ -8,8 +8,8 @@ four 1:1 primaries around one series secondary into a 100 Ω differential
 load. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
 voltage from a bench reference current. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off, shorts their primaries and closes a
-drain trim on every pair, which moves compression down by about 6 dB while the
-gain falls by 2.4 to 3.0 dB.
+drain trim on every pair, which moves compression down by 4.4 to 6.0 dB
+while the gain falls by about 3 dB.
 
 ```
  rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
@@ -32,33 +32,36 @@ gain falls by 2.4 to 3.0 dB.
 ## Results
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
-commit 64ab284 with an empty HOME, which ended with exit 0. Later commits
-change only documents. The driver's
-rows are from the schematic (leaf cells netlisted from xschem, SPICE above
-them, estimated wire loads); `hd2` is the model's figure from the pair
-imbalance that the mismatch bench measured on the schematic core, the worst of
-20 fixed seeds at each corner. No driver figure is from the extracted layout
-yet. The verdict of `signoff/sisterpairdriver.toml` was `SIGNOFF OPEN`: every
-failing item is on the pending list. The last five rows are the project's own.
+commit 1015af0 with an empty HOME, which ended with exit 0. Later commits
+change only documents, the plot and the plot script's title. The driver's
+rows are simulated on the merged extraction of the drawn core (`extracted
+core`), with the preamp, bias replica, op-amp and control decode from their
+schematics and every coil, decoupling and output network from the SPICE above
+them. `hd2` is the model's
+figure from the pair imbalance that the mismatch bench measured on the
+extracted core, the worst of 20 fixed seeds at each corner.
+`s11_high_slow_hot` is slow_cold's devices, supply and passives at 85 °C. The
+verdict of `signoff/sisterpairdriver.toml` was `SIGNOFF OPEN`: every failing
+item is on the pending list. The last six rows are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain_min | ≥ 13 | 15.41 | 15.71 | 14.84 | dB | schematic |
-| gain_max | ≤ 19 | 15.59 | 16.15 | 15.02 | dB | schematic |
-| op1db_high | ≥ 14 | 19.33 | 15.26 | 19.83 | dBm | schematic |
-| op1db_low | ≥ 8 | 13.38 | 11.97 | 13.08 | dBm | schematic |
-| range_step | ≥ 4.5 and ≤ 7.5 | 5.953 | 3.293 (miss) | 6.758 | dB | schematic |
-| pae | ≥ 15 | 23.23 | 16.61 | 20.58 | % | schematic |
-| hd2 | ≤ -35 | -45.51 | -46.88 | -44.67 | dBc | model, from schematic imbalance |
-| s11_high | ≤ -10 | -21.23 | -18.7 | -19.18 | dB | schematic |
-| s11_low | ≤ -10 | -17 | -21.26 | -15.75 | dB | schematic |
-| iq_high | ≤ 50 | 43.12 | – | – | mA | schematic |
-| iq_low | ≤ 32 | 30.42 | – | – | mA | schematic |
-| function_typ | ≥ 13 and ≤ 19 | 15.57 | – | – | dB | schematic |
-| function | ≥ 13 and ≤ 19 | 15.57 | 16.03 | 15.01 | dB | schematic |
-| bias_pm_high | ≥ 45 | 67.36 | 70.87 | 63.66 | deg | schematic |
-| bias_pm_low | ≥ 45 | 66.65 | 70.1 | 63.01 | deg | schematic |
-| startup | ≤ 2 | 0.6715 | 0.794 | 0.5672 | us | schematic |
+| gain_min | ≥ 13 | 15.63 | 15.7 | 14.38 | dB | extracted core |
+| gain_max | ≤ 19 | 16.33 | 17.19 | 15.34 | dB | extracted core |
+| op1db_high | ≥ 14 | 18.89 | 15.26 | 19.54 | dBm | extracted core |
+| op1db_low | ≥ 8 | 12.9 | 10.89 | 13.51 | dBm | extracted core |
+| range_step | ≥ 4.5 and ≤ 7.5 | 5.992 | 4.361 (miss) | 6.029 | dB | extracted core |
+| pae | ≥ 15 | 22.43 | 16.63 | 20.84 | % | extracted core |
+| hd2 | ≤ -35 | -48.19 | -49.53 | -47.35 | dBc | model, from extracted core imbalance |
+| s11_high | ≤ -10 | -15.46 | -14.83 | -13.63 | dB | extracted core |
+| s11_low | ≤ -10 | -12.83 | -16.99 | -11.35 | dB | extracted core |
+| iq_high | ≤ 50 | 43.12 | – | – | mA | extracted core |
+| iq_low | ≤ 32 | 30.42 | – | – | mA | extracted core |
+| function_typ | ≥ 13 and ≤ 19 | 16.3 | – | – | dB | extracted core |
+| function | ≥ 13 and ≤ 19 | 16.3 | 16.84 | 15.29 | dB | extracted core |
+| bias_pm_high | ≥ 45 | 67.54 | 71.05 | 63.83 | deg | extracted core |
+| bias_pm_low | ≥ 45 | 66.82 | 70.27 | 63.17 | deg | extracted core |
+| startup | ≤ 2 | 0.676 | 0.7975 | 0.5713 | us | extracted core |
 | model_agreement | ≤ 1 | – | – | – | dB | not measured |
 | logic_bench | ≤ 0 | – | – | – |  | not measured |
 | logic_reset | ≤ 0 | – | – | – |  | not measured |
@@ -66,12 +69,13 @@ failing item is on the pending list. The last five rows are the project's own.
 | flow_hold_slack | ≥ 0 | – | – | – | ns | not measured |
 | flow_violations | ≤ 0 | – | – | – |  | not measured |
 | oip3 (stretch) | ≥ 24 | – | – | – | dBm | not measured |
-| pae_typical (stretch) | ≥ 30 | 23.23 (miss) | – | – | % | schematic |
-| preamp_stability | ≥ 45 | 54.07 | 58.52 | 51.93 | deg | schematic |
-| overdrive_high | ≥ 2 | 7.355 | 9.49 | 6.651 | dB | schematic |
-| overdrive_low | ≥ 2 | 9.947 | 10.71 | 9.663 | dB | schematic |
-| lv_stress | ≤ 1.6 | 1.336 | 1.495 | 1.332 | V | schematic |
-| hv_stress | ≤ 3.0 | 2.318 | 1.855 | 2.587 | V | schematic |
+| pae_typical (stretch) | ≥ 30 | 22.43 (miss) | – | – | % | extracted core |
+| preamp_stability | ≥ 45 | 51.47 | 55.34 | 49.53 | deg | extracted core |
+| overdrive_high | ≥ 2 | 9.04 | 10.39 | 8.078 | dB | extracted core |
+| overdrive_low | ≥ 2 | 10.47 | 10.93 | 9.011 | dB | extracted core |
+| lv_stress | ≤ 1.6 | 1.739 (miss) | 1.499 | 2.043 (miss) | V | extracted core |
+| hv_stress | ≤ 3.0 | 2.144 | 1.739 | 2.394 | V | extracted core |
+| s11_high_slow_hot | ≤ -10 | – | -10.8 | – | dB | extracted core |
 
 Rows marked (miss) and rows that are not measured are in `signoff/pending`
 with their reasons. The stretch rows gate nothing.
@@ -84,28 +88,31 @@ is from the merged extraction of the drawn core (`layout` below).
 |---|---|---|---|---|---|---|
 | core_knee_current | ≥ 90 | 246.7 | 141.5 | 298.2 | mA | layout |
 
-Other figures from the same run (schematic):
+Other figures from the same run (extracted core):
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| small-signal gain, low range, 2.45 GHz (dB) | 12.60 | 13.36 | 11.86 | ac |
-| drain-load angle of pair 1, high / low range (deg) | −0.9 / −4.2 | −4.2 / −8.5 | 2.4 / 0.2 | ac |
-| gain expansion, high range (dB) | 2.58 | 0.52 | 2.84 | pstep |
-| preamp compression at the driver's 1 dB point, high / low range (dB) | −0.15 / 0.53 | 1.27 / 1.52 | −0.03 / 0.48 | pstep |
-| lowest drain voltage at the 1 dB point, high / low range (V) | 0.29 / 0.25 | 0.43 / 0.20 | 0.38 / 0.40 | pstep |
-| drain-swing ratio, high over low range | 0.96 | 0.69 | 1.05 | pstep |
-| output-network efficiency at the 1 dB point, high / low range | 0.62 / 0.47 | 0.62 / 0.46 | 0.62 / 0.47 | pstep |
-| second harmonic at the 1 dB point, high range, no mismatch (dBc) | −70.7 | −70.5 | −69.2 | pstep |
-| vdd–vss ripple at the 1 dB point, high range (mV) | 9.5 | 2.2 | 15.3 | pstep |
-| fundamental current at each corner, low range (mA) | 41 | 31 | 42 | pstep |
+| small-signal gain, low range, 2.45 GHz (dB) | 13.31 | 14.02 | 11.92 | ac |
+| drain-load angle of pair 1, high / low range (deg) | 11.5 / 5.4 | 6.8 / −2.9 | 15.4 / 12.9 | ac |
+| per-drain load, high / low range (Ω) | 30.0 / 49.6 | 30.7 / 50.0 | 29.4 / 48.5 | ac |
+| gain expansion, high range (dB) | 3.33 | 0.81 | 3.83 | pstep |
+| preamp compression at the driver's 1 dB point, high / low range (dB) | −0.52 / −1.23 | −0.23 / −0.77 | 0.80 / −0.52 | pstep |
+| lowest drain voltage at the 1 dB point, high / low range (V) | 0.31 / 0.28 | 0.44 / 0.28 | 0.42 / 0.37 | pstep |
+| drain-swing ratio, high over low range | 0.94 | 0.78 | 0.94 | pstep |
+| output-network efficiency at the 1 dB point, high / low range | 0.60 / 0.42 | 0.60 / 0.42 | 0.60 / 0.42 | pstep |
+| second harmonic at the 1 dB point, high range, no mismatch (dBc) | −66.2 | −69.4 | −65.9 | pstep |
+| vdd–vss ripple at the 1 dB point, high range (mV) | 7.1 | 4.3 | 12.3 | pstep |
+| fundamental current at each corner, low range (mA) | 42 | 32 | 46 | pstep |
+| stack drain loss at idle (mS) | 0.42 | −0.03 | 1.00 | stack |
 
 The plot was drawn by `scripts/plot_pstep.py` from the tt stepped-power table
 of that run, and the tables by `scripts/results_table.py` from its
-`spec/values.csv` files. In that run each bench took, per corner, 3 to 5 s
-(ac, loop), 15 to 19 s (prestab), 24 to 29 s (startup), 89 to 107 s (func),
-at most 2.1 s per seed (hd2) and 465 to 473 s (pstep, both ranges). The core's
-configuration took 806 s (LVS 652 s, DRC 307 s, side by side), the driver's
-481 s beside it, and the whole `.ci/run` about 20 minutes on eight cores.
+`spec/values.csv` files. In that run each bench took, per corner, 3 to 7 s
+(ac, loop), 13 to 17 s (prestab), 20 to 24 s (startup), 98 to 100 s (func),
+at most 2.2 s per seed (hd2) and 623 to 678 s (pstep, both ranges). The
+driver's configuration took 935 s, including Magic's extraction of the core,
+and the core's 833 s beside it. The whole `.ci/run` took about 21 minutes on
+eight cores.
 
 ![Gain and PAE against output power at tt](doc/pstep_tt.png)
 
@@ -175,7 +182,7 @@ measurement reads ngspice raw files with `spicelib` (from PyPI).
 
 Each corner of the source ring carries the dc and second-harmonic current of
 two devices, so the ground connection of the corners must be short: with
-0.3 nH per corner strap the range step falls to 3.4 dB at slow_cold.
+0.3 nH per corner strap the range step falls to 4.4 dB at slow_cold.
 
 ## Benches
 
