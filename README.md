@@ -190,7 +190,7 @@ two devices, so the ground connection of the corners must be short: with
 | Bench | Kind | What it prints |
 |---|---|---|
 | ac | deck | gain and input match in both ranges, low-range gain, drain-load angle and network efficiency per range |
-| pstep | deck and `python -m sisterpairdriver.pstep` | compression 1 dB below the peak gain, range step, PAE, expansion, drain swing and its ratio, supply ripple, corner currents, the largest voltage of every watched device |
+| pstep | deck and `python -m sisterpairdriver.pstep` | compression 1 dB below the peak gain, range step, PAE, expansion, drain swing and its ratio, supply ripple, corner currents, the largest voltage of every watched device; it probes the range switches' inner nodes by the extraction's flat names (`xs1_sa`), so it runs on the extracted core and not with `--schematic` |
 | startup | deck | settling after enable, quiescent current, core current against the replica |
 | loop | deck | bias loop phase margin in both ranges |
 | prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback, differential and common mode, source centre grounded and floating |
