@@ -33,8 +33,9 @@ while the gain falls by about 3 dB.
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
 commit 1015af0 with an empty HOME, which ended with exit 0. Later commits
-change only documents, the plot and the plot script's title, and a second
-clean-clone run on commit a6417d7 ended with exit 0 and the same table. The driver's
+change documents, the plot and the plot script's title, and move one row
+within the driver's configuration. Clean-clone runs on commits a6417d7 and
+483a0a1 ended with exit 0 and the same table. The driver's
 rows are simulated on the merged extraction of the drawn core (`extracted
 core`), with the preamp, bias replica, op-amp and control decode from their
 schematics and every coil, decoupling and output network from the SPICE above
