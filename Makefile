@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all netlists venv test signoff stack bench-times clean
+.PHONY: all netlists venv test signoff stack bench-times clean flow datasheet
 
 all: netlists
 
@@ -32,23 +32,34 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: netlists venv
+test: netlists venv flow
 	$(PYTHON) -m pytest -q tests
 
 # signoff builds nothing, so the drawn core and its extraction come first
-signoff: netlists venv layout layout-extracted
+signoff: netlists venv flow layout layout-extracted
 	signoff run signoff/core.toml
 	signoff run signoff/sisterpairdriver.toml
 
+flow: build/flow/ctrl.spice
+
+# Route the control logic and netlist it for the analog benches
+build/flow/ctrl.spice: rtl/ctrl.sv $(wildcard flow/ctrl/*) sisterpairdriver/flow.py | venv
+	$(PYTHON) -m sisterpairdriver.flow --dir build/flow --spice $@
+
 clean:
 	rm -rf build
+
+# Datasheet plots and results tables, from the last signoff run
+datasheet: venv
+	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON) scripts/datasheet_tables.py
 
 bench-times:
 	python3 scripts/bench_times.py
 
 # The stack bench feeds sizing and the model, and no row reads it, so
 # signoff run skips it. One call runs every corner on one extraction.
-stack: netlists venv layout layout-extracted
+stack: netlists venv flow layout layout-extracted
 	signoff sim signoff/sisterpairdriver.toml stack --corner tt,slow_cold,fast_hot --out build/signoff/stack
 
 include layout/layout.mk

@@ -54,6 +54,7 @@ let gdb = db((v(rfout_p)-v(rfout_n))/(v(src_p)-v(src_n))*2)
 meas ac gain_min_db min gdb
 meas ac gain_max_db max gdb
 meas ac s11_high_db max s11db
+set high_plot = $curplot
 
 * drain load of pair 1 per drain, and the efficiency from the injected
 * drain currents to the load (idle drain loss and switches included)
@@ -90,5 +91,14 @@ let etal = 0.5*mag(v(tout_p)-v(tout_n))^2/100/pinl
 meas ac load_angle_low_deg find zangl at=2.45g
 meas ac load_rpar_low_ohm find rparl at=2.45g
 meas ac eta_out_low find etal at=2.45g
+
+* band table of both ranges
+let high_gain_db = {$high_plot}.gdb
+let high_s11_db = {$high_plot}.s11db
+let low_gain_db = gdbl
+let low_s11_db = s11db
+set wr_singlescale
+set wr_vecnames
+wrdata ac_band.txt high_gain_db high_s11_db low_gain_db low_s11_db
 .endc
 .end

@@ -1,6 +1,6 @@
 * sisterpairdriver top level
 .include $ROOT/spice/coil.sp
-.include $ROOT/spice/ctrl.sp
+.include $ROOT/build/flow/ctrl.spice
 .include $ROOT/spice/gate_net.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/dat.sp

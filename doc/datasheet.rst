@@ -1,0 +1,412 @@
+sisterpairdriver datasheet
+==========================
+
+sisterpairdriver is a 2.4 GHz transmit driver for the Wi-Fi radio of an
+access-point chip, in IHP SG13G2. It is a distributed active transformer
+power amplifier. A cascoded preamp with resistive shunt feedback sets the
+input match and drives four cascoded push-pull pairs through a network of
+cross-connected gate coils. Each pair is an ``sg13_lv_nmos`` common-source
+device under an ``sg13_hv_nmos`` common-gate device. The four pairs drive
+four 1:1 centre-tapped primaries (k = 0.6) around one series secondary, which
+feeds a 100 Ω differential load. The pairs act as transconductors into the
+series secondary, and the load on each pair doubles when half of them are
+off.
+
+A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
+voltage of the pairs from a 100 µA reference current. In the high range all
+four pairs run. In the low range pairs 2 and 4 are off and their primaries
+are shorted, and a drain trim closes on every pair. The low range's
+compression point then sits lower by the range step in the results tables,
+while the small-signal gain falls by about 3 dB.
+
+.. code-block:: text
+
+    rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
+    (100 Ω)   (HV cascode)     ▲ vg at the four junctions
+                  ▲            │
+                 ipre          │
+    iref ──► bias_replica ──► opamp
+    en, range_hi ──► ctrl ──► on1 … on4 (and complements), bias_en
+                                 │
+                 core: pair1 ─ C ─ pair2 ─ C ─ pair3 ─ C ─ pair4 ─ C ─ (pair1)
+                 (sg13_lv common source under sg13_hv common gate,
+                  range switch and drain trim per pair)
+                                 │ d1a … d4b     x1a … x4b      c12 … c41
+                                 ▼               ▼              ▼
+                   dat: four centre-tapped      xnode coils    ring coils
+                   1:1 primaries, k = 0.6,
+                   series secondary ──► rfout_p/n (100 Ω)
+
+Ports
+-----
+
+The ports are those of the subcircuit ``sisterpairdriver`` in the top-level
+SPICE netlist, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 30 40
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``rfin_p``, ``rfin_n``
+     - input
+     - differential RF, 2.4 to 2.5 GHz, at most +10 dBm available
+     - Driver input, matched to a 100 Ω differential source
+   * - ``rfout_p``, ``rfout_n``
+     - output
+     - differential RF into 100 Ω
+     - Driver output, taken from the series secondary
+   * - ``en``
+     - input
+     - CMOS, 0 or ``vdd``
+     - High enables the bias, the preamp and the core
+   * - ``range_hi``
+     - input
+     - CMOS, 0 or ``vdd``
+     - High selects the high range (four pairs), low the low range (pairs 1 and 3)
+   * - ``iref``
+     - input
+     - 100 µA into the pin
+     - Reference current for the replica bias. The pin is a diode-connected NMOS to ``vss`` and is pulled to ``vss`` while ``en`` is low.
+   * - ``vdd``
+     - supply
+     - 1.08 to 1.32 V
+     - Supply of every block, including the pairs' centre taps
+   * - ``vss``
+     - supply
+     - 0 V
+     - Ground, including the four corner straps of the source ring
+
+Modes
+-----
+
+``en`` and ``range_hi`` are decoded by kit standard cells inside the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``en``
+     - ``range_hi``
+     - Pairs on
+     - Primaries shorted
+     - Drain trims
+     - Bias and preamp
+   * - 0
+     - x
+     - none
+     - all four
+     - closed
+     - off
+   * - 1
+     - 1
+     - 1, 2, 3, 4
+     - none
+     - open
+     - on
+   * - 1
+     - 0
+     - 1, 3
+     - 2, 4
+     - closed
+     - on
+
+The gate network is the same in both ranges, and the input match holds in
+both (``s11_high``, ``s11_low``). No testbench changes ``range_hi`` while RF
+is applied.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - −20 to 85 °C
+   * - Reference current
+     - 100 µA into ``iref``
+   * - Source and load
+     - 100 Ω differential each
+   * - Band
+     - 2.4 to 2.5 GHz
+   * - Largest available input power
+     - +10 dBm
+
+Every figure is held at three corners. The passives of the kit follow the
+corner named in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply (V)
+     - Temperature (°C)
+     - Resistors, capacitors, bipolars
+   * - ``tt``
+     - typical
+     - 1.2
+     - 27
+     - typical
+   * - ``slow_cold``
+     - slow
+     - 1.08
+     - −20
+     - worst case
+   * - ``fast_hot``
+     - fast
+     - 1.32
+     - 85
+     - best case
+
+Each testbench feeds ``vdd`` and ``vss`` through 1 nH, 0.1 Ω bond wires,
+drives RF through 50 Ω per side into a 100 Ω differential load, and drives
+``en`` and ``range_hi`` through 1 kΩ with 50 fF on the pin. The IP contains
+its own supply decoupling (a damped bank and an undamped bank for the pairs'
+second harmonic), so the figures below include the supply ripple that these
+bond wires allow.
+
+Results
+-------
+
+The driver's rows are simulated on the merged extraction of the drawn core
+(``extracted core``), with the preamp, bias replica, op-amp and control
+decode from their schematics and every coil, decoupling and output network
+from the SPICE above them. Compression is read 1 dB below the peak gain of a
+short stepped-power transient, one per range. Binding rows count all supply
+current. The quiescent currents are held at ``tt`` only, and ``hd2`` is the
+model's figure from the pair imbalance of the extracted core. A row marked
+"not met" is on the pending list with its reason (see Known limits), and a
+row without figures was not measured in that run.
+
+.. include:: datasheet_results.rst
+
+.. figure:: gain_pae.png
+   :alt: Gain and PAE against output power, both ranges, three corners
+
+   Gain and PAE against output power at ``tt``, ``slow_cold`` and
+   ``fast_hot``, from the same run as the tables. Solid lines with dots are
+   the stepped-power transients of the extracted core, and dashed lines are
+   the model's full power sweeps at the same corners.
+
+.. figure:: band.png
+   :alt: Small-signal gain and input return loss over 2.4 to 2.5 GHz
+
+   Small-signal gain and input return loss over the band in both ranges,
+   from the same run as the tables. Solid lines with dots are the ac
+   testbench on the extracted core, and dashed lines are the model's gain.
+   The dotted lines are the specification's limits.
+
+Model
+-----
+
+The Python model implements the distributed active transformer's class-A
+and class-B equations for output power, gain, drain efficiency and PAE, with
+AM-AM compression, the second harmonic from pair mismatch, two-tone IM3 and
+gain across the band in both ranges. It takes transconductance, knee
+voltage, per-drain load and passive efficiency from block simulations that
+the same sign-off run makes at each corner. Its output 1 dB compression in
+the high range at ``tt`` is held within 1 dB of the extracted core
+(``model_agreement``).
+
+.. note::
+
+   The model's figures in each range (output 1 dB compression, PAE and gain)
+   and its output IP3 come from the final sign-off run and are placed here
+   with it.
+
+Control logic
+-------------
+
+The enable and range decode is built from kit standard cells and is
+simulated at transistor level in every driver testbench above.
+
+.. note::
+
+   The figures of the control logic (its self-checking testbench, the reset
+   test in Icarus, and the setup slack, hold slack and violations of the
+   OpenROAD flow) come from the final sign-off run and are placed here with
+   it. Until then their rows in the results tables have no figures.
+
+Crossings of the corners
+------------------------
+
+The short testbenches (ac, loop, startup, stack and prestab) were run once
+outside CI, on the extracted core of commit 1015af0, at four crossings that
+the specification's ranges allow. They are slow devices at 1.08 V and 85 °C
+(``slow_hot``), fast devices at 1.08 V and 85 °C (``fast_hot_low``), slow
+devices with best-case passives at 1.08 V and −20 °C (``slow_bcs``), and fast
+devices with worst-case passives at 1.32 V and 85 °C (``fast_wcs``). Every
+row that these testbenches print holds there. The stepped-power testbench
+was not run at the crossings.
+
+.. list-table:: Crossings, extracted core, commit 1015af0 (one run outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - ``slow_hot``
+     - ``fast_hot_low``
+     - ``slow_bcs``
+     - ``fast_wcs``
+   * - Gain, lowest and highest in band (dB)
+     - 13.99, 15.21
+     - 13.77, 14.42
+     - 14.12, 15.02
+     - 16.28, 16.97
+   * - Input return loss, high and low range (dB)
+     - −10.80, −13.01
+     - −16.06, −12.88
+     - −13.47, −11.68
+     - −12.79, −12.62
+   * - Low-range gain at 2.45 GHz (dB)
+     - 11.27
+     - 11.22
+     - 12.47
+     - 13.37
+   * - Bias loop phase margin, high and low range (deg)
+     - 72.8, 72.1
+     - 64.0, 63.3
+     - 65.0, 64.3
+     - 75.7, 75.0
+   * - Preamp loop margin, worst case (deg)
+     - 50.9
+     - 50.8
+     - 58.3
+     - 47.4
+   * - Settling after enable (µs)
+     - 0.76
+     - 0.62
+     - 0.88
+     - 0.52
+   * - Quiescent current, high and low range (mA)
+     - 42.1, 29.6
+     - 43.2, 30.4
+     - 41.7, 29.6
+     - 44.5, 31.7
+   * - Stack current at a 0.3 V drain and a 1.1 V gate (mA)
+     - 131.4
+     - 209.4
+     - 141.5
+     - 298.2
+
+The thinnest margin is the high range's match at ``slow_hot``. It is kept as
+a row of the project's own (``s11_high_slow_hot``), simulated in every
+sign-off run at the ``slow_cold`` corner raised to 85 °C.
+
+Mismatch run
+------------
+
+The second harmonic comes from the imbalance of each push-pull pair. The
+``hd2`` testbench runs the mismatch bench on the extracted core alone at 20
+fixed seeds per corner. For each seed it reads every device's
+transconductance and drain capacitance at 2.45 GHz and its current at a
+0.3 V drain, and the model turns the worst pair's current and capacitance
+imbalance into the second harmonic at high-range compression, untrimmed.
+The ``hd2`` row gives the worst seed at each corner. The output network's
+rejection at the second harmonic is not counted, so the figure errs high.
+Without mismatch the pairs cancel their second harmonic much further (last
+table of the results).
+
+The drawn core
+--------------
+
+.. figure:: core_layout.png
+   :alt: Layout of the drawn core
+
+   The drawn core, with the sector of one pair placed four times in steps of
+   90 degrees.
+
+The core (pairs, cross-connected drain capacitors, range switches and drain
+trims) is drawn by one Magic script, ``layout/core.tcl``, from the sizes in
+the leaf netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the
+kit's DRC deck and matches its schematic in LVS (80 devices, 38 ports).
+Magic's extraction of 12,824 devices is merged back into the schematic's 80
+instances with every extracted capacitance kept, and the driver is
+simulated from that netlist. The core's own configuration holds the lowest
+drain current of the eight drains at the knee (``core_knee_current``) on the
+extracted core.
+
+The area is that of the core alone. Every coil (gate network, preamp load,
+primaries and secondary, cascode-node coils, source ring) is a lumped model
+with Q = 10 at 2.4 GHz outside the drawn core, and the preamp, bias, op-amp,
+control decode and decoupling are not drawn.
+
+Integration
+-----------
+
+Each corner of the source ring carries the dc and second-harmonic current of
+two devices, so the ground connection of the corners must be short. The
+design assumes 0.3 nH per corner strap. The range step at ``slow_cold``
+depends on this inductance (Design notes, "Slow and cold: the fourth attempt
+at the range step and PAE").
+
+The input devices of the preamp see the gate bias plus the input swing, so
+you must keep the available input power at or below +10 dBm. The
+stepped-power testbench stops there and still reaches well past the 1 dB
+point in both ranges (``overdrive_high``, ``overdrive_low``).
+
+The figures assume the bench's 1 nH, 0.1 Ω bond wires on ``vdd`` and
+``vss``. If your supply path has more inductance, check the supply ripple and
+the range step again with your own path in the testbenches.
+
+Known limits
+------------
+
+These rows are not met in the run of the results tables and stand on the
+project's pending list.
+
+* ``range_step`` at ``slow_cold``. The corner straps of the source ring
+  carry the second harmonic of two devices, so the corners swing, and the
+  high range's drains stop short of the knee while the low range's reach it.
+  Four design attempts are recorded in the Design notes (the two "Slow and
+  cold" sections).
+* ``lv_stress`` at ``tt`` and ``fast_hot``. On the top input steps the
+  common-source devices' gate-drain voltage exceeds the kit's 1.6 V, because
+  the drawn cascode couples its drain to the cascode node with about 2.5 pF
+  and the node rises while the cascode is off. In a development run on the
+  extracted core, made before the drain trim was resized, this voltage passed
+  1.6 V about 2 dB past the high range's 1 dB point. Avoid driving the high
+  range deep into compression.
+* ``pae_typical``, a stretch row, which gates nothing.
+* The model's rows (``model_agreement``, ``oip3``) and the control logic's
+  rows, which have no figures until the model and the logic's SystemVerilog
+  are in the sign-off run.
+
+The coils are lumped models, not drawn inductors, so their layout and its
+coupling to the core are not covered by any figure here.
+
+Running the sign-off
+--------------------
+
+On a fresh machine the first command builds the leaf netlists, makes the
+Python environment and runs the tests. The second draws and extracts the core
+and runs the whole sign-off of both configurations. The third draws the
+plots and writes the results tables of this datasheet from that run.
+
+.. code-block:: sh
+
+    make test
+    make signoff
+    make datasheet
+
+``.ci/run`` does the first two, installs the system packages it needs, runs
+both configurations side by side and prints the pending list. The results are written to
+``build/signoff/sisterpairdriver`` and ``build/signoff/core``. Only a last
+line of ``SIGNOFF PASS`` means signed off, and ``SIGNOFF OPEN`` means that
+every failing item is on the pending list. To run one testbench at one
+corner while you work:
+
+.. code-block:: sh
+
+    signoff sim signoff/sisterpairdriver.toml ac --corner tt
+
+The ac testbench also writes the small-signal gain and input return loss of
+both ranges over the band to ``ac_band.txt`` in its run folder, which the
+band plot reads. ``make stack`` runs the stack testbench of pair 1 at every
+corner, whose figures feed sizing and the model.

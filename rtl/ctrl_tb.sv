@@ -1,0 +1,93 @@
+// Decode testbench
+
+module ctrl_tb;
+
+  typedef struct packed {
+    logic on1, on1_b, on2, on2_b, on3, on3_b, on4, on4_b, bias_en;
+  } lines_t;
+
+  logic en;
+  logic range_hi;
+  lines_t got;
+  int failures = 0;
+  int checks = 0;
+
+  ctrl dut (
+    .en(en), .range_hi(range_hi),
+    .on1(got.on1), .on1_b(got.on1_b),
+    .on2(got.on2), .on2_b(got.on2_b),
+    .on3(got.on3), .on3_b(got.on3_b),
+    .on4(got.on4), .on4_b(got.on4_b),
+    .bias_en(got.bias_en)
+  );
+
+  // Reference: the operating modes, one pair at a time
+  function automatic lines_t expected(input logic enable, input logic high);
+    lines_t lines;
+    bit pair_on [1:4];
+    if (enable !== 1'b1) begin
+      pair_on = '{0, 0, 0, 0};
+    end else if (high === 1'b1) begin
+      pair_on = '{1, 1, 1, 1};
+    end else begin
+      pair_on = '{1, 0, 1, 0};
+    end
+    lines.on1 = pair_on[1];
+    lines.on1_b = !pair_on[1];
+    lines.on2 = pair_on[2];
+    lines.on2_b = !pair_on[2];
+    lines.on3 = pair_on[3];
+    lines.on3_b = !pair_on[3];
+    lines.on4 = pair_on[4];
+    lines.on4_b = !pair_on[4];
+    lines.bias_en = enable === 1'b1;
+    return lines;
+  endfunction
+
+  // Apply one input state and compare after it settles
+  task automatic apply(input logic enable, input logic high, input string step);
+    lines_t want;
+    en = enable;
+    range_hi = high;
+    #1;
+    want = expected(enable, high);
+    checks++;
+    if (got !== want) begin
+      failures++;
+      $display("ctrl_tb: mismatch at %s: en=%b range_hi=%b got %b want %b", step, enable, high, got, want);
+    end
+  endtask
+
+  initial begin
+    // Power-up with en low, range_hi floating or at either level
+    en = 1'b0;
+    range_hi = 1'bx;
+    #1;
+    apply(1'b0, 1'bx, "power-up, range_hi unknown");
+    apply(1'b0, 1'bz, "power-up, range_hi floating");
+    apply(1'b0, 1'b0, "power-up, range low");
+    apply(1'b0, 1'b1, "power-up, range high");
+
+    // Every transition between the four input states, both inputs changing alone or together
+    for (int from = 0; from < 4; from++) begin
+      for (int to = 0; to < 4; to++) begin
+        apply(from[1], from[0], $sformatf("state %0d", from));
+        apply(to[1], to[0], $sformatf("state %0d to %0d", from, to));
+      end
+    end
+
+    // Every ordered walk of three states from en low
+    for (int middle = 0; middle < 4; middle++) begin
+      for (int last = 0; last < 4; last++) begin
+        apply(1'b0, 1'b0, "walk start");
+        apply(middle[1], middle[0], $sformatf("walk to %0d", middle));
+        apply(last[1], last[0], $sformatf("walk %0d to %0d", middle, last));
+      end
+    end
+
+    $display("ctrl_tb: %0d checks", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
