@@ -64,13 +64,13 @@ item is on the pending list. The last six rows are the project's own.
 | bias_pm_high | ≥ 45 | 67.54 | 71.05 | 63.83 | deg | extracted core |
 | bias_pm_low | ≥ 45 | 66.82 | 70.27 | 63.17 | deg | extracted core |
 | startup | ≤ 2 | 0.676 | 0.7975 | 0.5713 | us | extracted core |
-| model_agreement | ≤ 1 | – | – | – | dB | not measured |
-| logic_bench | ≤ 0 | – | – | – |  | not measured |
-| logic_reset | ≤ 0 | – | – | – |  | not measured |
-| flow_setup_slack | ≥ 0 | – | – | – | ns | not measured |
-| flow_hold_slack | ≥ 0 | – | – | – | ns | not measured |
-| flow_violations | ≤ 0 | – | – | – |  | not measured |
-| oip3 (stretch) | ≥ 24 | – | – | – | dBm | not measured |
+| model_agreement | ≤ 1 | 0.96 | – | – | dB | model against extracted core (signoff sim, see below) |
+| logic_bench | ≤ 0 | 0 | – | – |  | RTL, Icarus (signoff sim) |
+| logic_reset | ≤ 0 | 0 | – | – |  | RTL, Icarus (signoff sim) |
+| flow_setup_slack | ≥ 0 | 9.907 | – | – | ns | routed logic, slow and fast Liberty, 5% derate (signoff sim) |
+| flow_hold_slack | ≥ 0 | 1.209 | – | – | ns | routed logic, slow and fast Liberty, 5% derate (signoff sim) |
+| flow_violations | ≤ 0 | 8 (miss) | – | – |  | routed logic (signoff sim) |
+| oip3 (stretch) | ≥ 24 | 22.13 (miss) | – | – | dBm | model, from extracted core (signoff sim) |
 | pae_typical (stretch) | ≥ 30 | 22.43 (miss) | – | – | % | extracted core |
 | preamp_stability | ≥ 45 | 51.47 | 55.34 | 49.53 | deg | extracted core |
 | overdrive_high | ≥ 2 | 9.04 | 10.39 | 8.078 | dB | extracted core |
@@ -107,7 +107,7 @@ Other figures from the same run (extracted core):
 | fundamental current at each corner, low range (mA) | 42 | 32 | 46 | pstep |
 | stack drain loss at idle (mS) | 0.42 | −0.03 | 1.00 | stack |
 
-The plot was drawn by `scripts/plot_pstep.py` from the tt stepped-power table
+The plot was drawn by `scripts/plot_pstep.py` (since replaced by `scripts/plot_datasheet.py`) from the tt stepped-power table
 of that run, and the tables by `scripts/results_table.py` from its
 `spec/values.csv` files. In that run each bench took, per corner, 3 to 7 s
 (ac, loop), 13 to 17 s (prestab), 20 to 24 s (startup), 98 to 100 s (func),
@@ -116,7 +116,27 @@ driver's configuration took 935 s, including Magic's extraction of the core,
 and the core's 833 s beside it. The whole `.ci/run` took about 21 minutes on
 eight cores.
 
-![Gain and PAE against output power at tt](doc/pstep_tt.png)
+The model, agreement, logic and flow rows above are not from that CI run.
+They come from single `signoff sim` runs at tt made while the model and the
+logic were built (commit b3fe931's sources): `model` and `agree` on a project
+copy whose core schematic is the extracted core's netlist (`--schematic`), and
+`logic` and `flow` on the project itself. At tt the agree bench read op1dB
+18.90 dBm on the transistors (nine steps, -12 to +4 dBm, peak gain 19.15 dB
+against 19.20 dB in the full sweep) and 19.86 dBm from the model. The model's
+small-signal gain is 15.69 dB against the transistors' 15.87 dB, its gain
+expansion 5.4 dB against 3.3 dB, and its PAE at compression 28.7% against
+22.5%. A clean-clone `.ci/run` on commit b3fe931 failed (exit 2): ngspice's
+warning 'Dynamic gmin stepping failed' stopped the prestab bench at tt and
+the model bench at fast_hot (the command benches treat any line with
+'failed' as an error), so `preamp_stability` gave no value and
+`make datasheet` found no fast_hot model sweep. The warning is new with the
+routed control netlist and has not been looked into. In that run the model
+bench gave oip3 at tt and slow_cold, the faults (gate network and logic)
+were caught, and core.toml ended with SIGNOFF PASS.
+
+The datasheet (`doc/datasheet.rst`) is a draft: its plots (`make datasheet`)
+need a whole run with the model bench, and its results tables were generated
+from the CI run on 483a0a1.
 
 ## The drawn core
 
