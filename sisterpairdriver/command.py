@@ -1,6 +1,7 @@
 # Command benches: decks behind signoff's models, seed and cells
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,6 +21,37 @@ def signoff_paths():
     if missing:
         raise BenchError(f"{', '.join(missing)} not set: run this through signoff")
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def run_folder(given):
+    """Work folder of a command: the one given by hand, else signoff's run folder, created and absolute."""
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR not set and no --dir given")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on PATH")
+    return path
+
+
+def run_tool(command, folder, log, environment=None, minutes=5):
+    """Run one tool in folder, keep its output in log, and fail on a non-zero exit."""
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{Path(command[0]).name} ran past {minutes} min (log {log})") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{Path(command[0]).name} exited {result.returncode} (log {log}):\n{output[-2000:]}")
+    return output
 
 
 def defined_subcircuits(text):

@@ -3,12 +3,11 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from .command import ROOT, BenchError
+from .command import ROOT, BenchError, run_folder, run_tool, tool
 
 DESIGN = ROOT / "flow" / "ctrl"
 PLATFORM = "ihp-sg13g2"
@@ -17,27 +16,6 @@ FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8", "
 RULES = ("max slew", "max capacitance", "max fanout")
 FLOW_MINUTES = 20
 CORES = 2
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on PATH")
-    return path
-
-
-def run(command, folder, log, environment=None, minutes=5):
-    """Run one tool in folder, keep its output in log, and fail on a non-zero exit."""
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
-                                timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{Path(command[0]).name} ran past {minutes} min (log {log})") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{Path(command[0]).name} exited {result.returncode} (log {log}):\n{output[-2000:]}")
-    return output
 
 
 def flow_environment(folder):
@@ -93,7 +71,7 @@ def routing_violations(text):
 def check(folder, environment, results):
     """Slack and violations of the routed design."""
     print("flow: checking the routed design", file=sys.stderr)
-    output = run([tool("openroad"), "-exit", "-no_init", str(DESIGN / "report.tcl")], folder,
+    output = run_tool([tool("openroad"), "-exit", "-no_init", str(DESIGN / "report.tcl")], folder,
                  folder / "report.log", environment)
     drc = folder / "work" / "reports" / PLATFORM / "ctrl" / "base" / "5_route_drc.rpt"
     if not drc.is_file():
@@ -120,7 +98,7 @@ def write_spice(folder, environment, target):
     print(f"flow: writing {target}", file=sys.stderr)
     routed = folder / "ctrl_routed.v"
     environment = dict(environment, NETLIST=str(routed), FILLERS=" ".join(FILLERS))
-    run([tool("openroad"), "-exit", "-no_init", str(DESIGN / "netlist.tcl")], folder, folder / "netlist.log", environment)
+    run_tool([tool("openroad"), "-exit", "-no_init", str(DESIGN / "netlist.tcl")], folder, folder / "netlist.log", environment)
 
     # Put the ports in order, supplies last
     text, count = re.subn(r"^module ctrl \([^)]*\);", f"module ctrl ({', '.join(PORTS)}, VDD, VSS);",
@@ -145,7 +123,7 @@ def write_spice(folder, environment, target):
         "cd",
         f"write_spice {target.resolve()}",
     ]) + "\n")
-    run([tool("yosys"), "-q", "-s", str(script)], folder, folder / "spice.log")
+    run_tool([tool("yosys"), "-q", "-s", str(script)], folder, folder / "spice.log")
     header = f".SUBCKT ctrl {' '.join(PORTS)} vdd vss"
     written = target.read_text()
     if header not in written.splitlines():
@@ -162,12 +140,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="work folder when not run through signoff (default $SIGNOFF_DIR)")
     parser.add_argument("--spice", help="also write the routed netlist as a SPICE subcircuit here")
     arguments = parser.parse_args(argv)
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise BenchError("SIGNOFF_DIR not set and no --dir given")
-        folder = Path(folder).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
+        folder = run_folder(arguments.dir)
         environment, flow_home, results = flow_environment(folder)
         for name in ("yosys", "openroad", "klayout"):
             tool(name)
@@ -176,7 +150,7 @@ def main(argv=None):
         shutil.rmtree(folder / "work", ignore_errors=True)
         print(f"flow: running the stock flow into {folder / 'work'}", file=sys.stderr)
         start = time.monotonic()
-        run([tool("make"), "-C", str(flow_home), "finish"], folder, folder / "flow.log", environment, FLOW_MINUTES)
+        run_tool([tool("make"), "-C", str(flow_home), "finish"], folder, folder / "flow.log", environment, FLOW_MINUTES)
         seconds = time.monotonic() - start
 
         setup, hold, counts = check(folder, environment, results)
