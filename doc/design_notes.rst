@@ -717,3 +717,25 @@ loop, startup, stack and prestab). Every row that they print holds.
 
 The thinnest margin is the high range's match at slow_hot (0.8 dB), which is
 a row of its own. The stepped-power bench was not run at the crossings.
+
+Operating point with the routed control logic
+---------------------------------------------
+
+When the routed netlist of the control logic replaced the transistor-level
+decode, ngspice's first Newton solve of the operating point stopped
+converging: the logic is chains of standard-cell buffers (up to four stages,
+buf_1 to buf_16), and from an all-zero start every stage sits at its
+switching point. Gmin stepping then failed too, and source stepping found the
+operating point. The clean-clone CI run on b3fe931 failed on it, because the
+project's benches count ngspice's 'failed' lines as errors: prestab at tt
+and the model bench at fast_hot. The logic alone (control cells, a 1.2 V
+supply) needs gmin stepping as well; 1000 Newton iterations (itl1) did not
+help.
+
+Fix: the benches that hold the whole driver set ``gminsteps=0``, so that
+ngspice goes from the failed Newton solve straight to source stepping, which
+ramps every source from zero as at power-up. It is still an error if source
+stepping fails. prestab at tt (``signoff sim`` on the extracted core) then
+reads a worst loop margin of 51.484 degrees, against 51.4831 degrees from the
+same deck without the option, whose operating point source stepping also
+found after gmin stepping failed; the model bench at fast_hot runs through.
