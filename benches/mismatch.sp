@@ -1,9 +1,12 @@
 pair imbalance of the core
 * The hd2 command puts the corner's models, seed and cells ahead of this deck.
 * Every pair is on, its drains held at vdd and its corners at vss, so each
-* drain source reads one device's current.
+* drain source reads one device's current. A second core, driven through the
+* gate network from antiphase sources at the preamp's outputs, gives the gate
+* drive that each side of each pair receives.
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/xnode.sp
+.include $ROOT/spice/gate_net.sp
 .include $ROOT/spice/core.sp
 .param vgate=0.45
 
@@ -40,6 +43,17 @@ xcore ga gb ga gb ga gb ga gb
 + on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd 0 core
 xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
 
+* gate network into the gates of a second core, drains and corners at ac ground
+vprep pre_p 0 dc 0 ac 1
+vpren pre_n 0 dc 0 ac 1 180
+xgates pre_p pre_n gdc h1a h1b h2a h2b h3a h3b h4a h4b 0 gate_net
+xload h1a h1b h2a h2b h3a h3b h4a h4b
++ vdd vdd vdd vdd vdd vdd vdd vdd
++ y1a y1b y2a y2b y3a y3b y4a y4b
++ 0 0 0 0
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd 0 core
+xynode y1a y1b y2a y2b y3a y3b y4a y4b xnode
+
 .control
 set num_threads=1
 
@@ -68,9 +82,19 @@ let gm_p3 = 2*(gm3a-gm3b)/(gm3a+gm3b)
 let gm_p4 = 2*(gm4a-gm4b)/(gm4a+gm4b)
 print gm_mean_ms gm_p1 gm_p2 gm_p3 gm_p4
 
+* gate drive through the gate network, a side over b side
+let gate_p1 = 2*(mag(v(h1a))-mag(v(h1b)))/(mag(v(h1a))+mag(v(h1b)))
+let gate_p2 = 2*(mag(v(h2a))-mag(v(h2b)))/(mag(v(h2a))+mag(v(h2b)))
+let gate_p3 = 2*(mag(v(h3a))-mag(v(h3b)))/(mag(v(h3a))+mag(v(h3b)))
+let gate_p4 = 2*(mag(v(h4a))-mag(v(h4b)))/(mag(v(h4a))+mag(v(h4b)))
+let gate_mean_v = (mag(v(h1a))+mag(v(h1b))+mag(v(h2a))+mag(v(h2b))+mag(v(h3a))+mag(v(h3b))+mag(v(h4a))+mag(v(h4b)))/8
+print gate_mean_v gate_p1 gate_p2 gate_p3 gate_p4
+
 * drain capacitance, every drain driven in phase so the cross-connected capacitors carry nothing
 alter vga ac=0
 alter vgb ac=0
+alter vprep ac=0
+alter vpren ac=0
 alter vd1a ac=1
 alter vd1b ac=1
 alter vd2a ac=1

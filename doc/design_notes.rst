@@ -739,3 +739,26 @@ stepping fails. prestab at tt (``signoff sim`` on the extracted core) then
 reads a worst loop margin of 51.484 degrees, against 51.4831 degrees from the
 same deck without the option, whose operating point source stepping also
 found after gmin stepping failed; the model bench at fast_hot runs through.
+
+Second harmonic: the gate network's share
+-----------------------------------------
+
+The model's second harmonic took each pair's imbalance from the core alone,
+with ideal antiphase sources on the gates, so no slip in the gate network
+could reach it. Wiring the coupling capacitor of side b of pair 3 to gate 3a,
+a one-line slip, leaves gate 3a with both preamp phases, which nearly cancel,
+and gate 3b with drive only through its coil from the next junction.
+
+Fix: the mismatch bench holds a second core whose gates are driven through
+the gate network from antiphase sources at the preamp's outputs, and reads
+each side's gate amplitude (magnitude only; a phase error between the sides
+is not counted). The current imbalance of a pair is the gate imbalance plus
+the devices' own, to first order. The second core's own mismatch moves its
+gate amplitudes by 0.4 to 0.6 % (sigma), which this adds on top of the first
+core's, so the figure errs high. At tt (``signoff sim`` hd2, extracted core,
+20 seeds) the worst sample reads -47.77 dBc, against -48.19 dBc before.
+With the slip, the same run reads -26.5 to -25.3 dBc: gate imbalance of
+pair 3 -171 to -175 %. In the deck of sample 1 at tt, run by hand, a
+coupling capacitor of a hundredth of its area moved the gate imbalance by only
+29 %, and a gate coil of a thousandth of its inductance by 37 %: the shared junctions pass drive from
+the neighbouring gate, so the network tolerates most one-sided slips.

@@ -17,17 +17,22 @@ LOAD_OHMS = 29.0
 
 
 def pair_imbalances(figures):
-    """Per pair: current imbalance (the larger of gm and peak current, with its sign) and capacitance imbalance."""
-    needed = ["gm_mean_ms", "cd_mean_pf", "ipk_mean_ma"]
-    needed += [f"{kind}_p{pair}" for pair in PAIRS for kind in ("gm", "cd", "ipk")]
+    """Per pair: current imbalance and capacitance imbalance.
+
+    The current imbalance is the gate network's drive imbalance plus the
+    devices' own (the larger of gm and peak current, with its sign): to first
+    order a side's current is its gate drive times its transconductance.
+    """
+    needed = ["gm_mean_ms", "cd_mean_pf", "ipk_mean_ma", "gate_mean_v"]
+    needed += [f"{kind}_p{pair}" for pair in PAIRS for kind in ("gm", "cd", "ipk", "gate")]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise BenchError(f"the mismatch run printed no {', '.join(missing)}")
     pairs = []
     for pair in PAIRS:
         gm, peak = figures[f"gm_p{pair}"], figures[f"ipk_p{pair}"]
-        current = gm if abs(gm) >= abs(peak) else peak
-        pairs.append((current, figures[f"cd_p{pair}"]))
+        device = gm if abs(gm) >= abs(peak) else peak
+        pairs.append((figures[f"gate_p{pair}"] + device, figures[f"cd_p{pair}"]))
     return pairs
 
 
@@ -59,11 +64,13 @@ def main(argv=None):
 
     # Figures
     for pair, (current, capacitance) in zip(PAIRS, pair_imbalances(figures)):
+        print(f"imbalance_gate_p{pair}_pct = {100 * figures[f'gate_p{pair}']:.4f}")
         print(f"imbalance_current_p{pair}_pct = {100 * current:.4f}")
         print(f"imbalance_cap_p{pair}_pct = {100 * capacitance:.4f}")
     print(f"gm_mean_ms = {figures['gm_mean_ms']:.4f}")
     print(f"cd_mean_pf = {figures['cd_mean_pf']:.4f}")
     print(f"ipk_mean_ma = {figures['ipk_mean_ma']:.4f}")
+    print(f"gate_mean_v = {figures['gate_mean_v']:.4f}")
     print(f"worst_pair = {worst}")
     print(f"hd2_dbc = {hd2:.3f}")
     return 0

@@ -61,9 +61,9 @@ def test_worst_pair_both_orders():
 
 
 def mismatch_figures(**changes):
-    figures = {"gm_mean_ms": 47.0, "cd_mean_pf": 6.9, "ipk_mean_ma": 184.0}
+    figures = {"gm_mean_ms": 47.0, "cd_mean_pf": 6.9, "ipk_mean_ma": 184.0, "gate_mean_v": 0.9}
     for pair in hd2.PAIRS:
-        figures.update({f"gm_p{pair}": 0.01, f"cd_p{pair}": 0.0, f"ipk_p{pair}": 0.005})
+        figures.update({f"gm_p{pair}": 0.01, f"cd_p{pair}": 0.0, f"ipk_p{pair}": 0.005, f"gate_p{pair}": 0.0})
     figures.update(changes)
     return figures
 
@@ -73,6 +73,14 @@ def test_current_imbalance_takes_larger():
     pairs = hd2.pair_imbalances(mismatch_figures(gm_p2=-0.02, ipk_p2=0.01, gm_p3=0.01, ipk_p3=-0.04))
     assert pairs[1] == (-0.02, 0.0)
     assert pairs[2] == (-0.04, 0.0)
+
+
+def test_gate_drive_adds_to_device_imbalance():
+    # A side driven 10% harder carries 10% more current, on top of its device's own imbalance
+    pairs = hd2.pair_imbalances(mismatch_figures(gate_p3=0.10, gm_p3=-0.02, ipk_p3=0.01, gate_p4=-0.05))
+    assert pairs[2] == (pytest.approx(0.08), 0.0)
+    assert pairs[3] == (pytest.approx(-0.04), 0.0)
+    assert pairs[0] == (pytest.approx(0.01), 0.0)
 
 
 def test_second_harmonic_worst_pair():
@@ -89,6 +97,10 @@ def test_missing_figure():
     figures = mismatch_figures()
     del figures["cd_p4"]
     with pytest.raises(hd2.BenchError, match="printed no cd_p4"):
+        hd2.pair_imbalances(figures)
+    figures = mismatch_figures()
+    del figures["gate_p2"]
+    with pytest.raises(hd2.BenchError, match="printed no gate_p2"):
         hd2.pair_imbalances(figures)
 
 
