@@ -762,3 +762,22 @@ pair 3 -171 to -175 %. In the deck of sample 1 at tt, run by hand, a
 coupling capacitor of a hundredth of its area moved the gate imbalance by only
 29 %, and a gate coil of a thousandth of its inductance by 37 %: the shared junctions pass drive from
 the neighbouring gate, so the network tolerates most one-sided slips.
+
+Range-switch lines beyond the standard cells
+--------------------------------------------
+
+The first routed control logic drove the range switches' on_b lines straight
+from kit cells. Each line carries 7.2 pF of range-switch gate (8.8 pF on
+on2_b, which also holds the other pairs' trims), more than any kit cell is
+rated for (4.8 pF), and the flow met them with buf_16 and buf_8 chains whose
+routed slews were 5.9 to 7.2 ns against 2.5 ns: 8 violations (4 maximum slew,
+4 maximum capacitance) at the flow's own check.
+
+Fix: a switch_driver of two inverters (2.5/5 um, then 20/40 um, the size of
+the switch's own cascode-gate inverter) on each on_b line, outside the drawn
+core beside the logic. In a tt run on 8.8 pF its output rises in 1.5 ns and
+falls in 1.1 ns (10 to 90 %), and its input draws 15 fF, which is now the
+flow's load on the on_b pins. The flow (``make flow``) then reports 0
+violations, setup slack 13.9 ns and hold slack 1.15 ns, with 24 cells in
+place of 32. ``signoff sim`` at tt on the extracted core: function 16.30 dB,
+quiescent current 43.1 and 30.4 mA, start-up 0.68 us.

@@ -7,6 +7,7 @@
 .include $ROOT/spice/xnode.sp
 .include $ROOT/spice/ring.sp
 .include $ROOT/spice/decap.sp
+.include $ROOT/spice/switch_driver.sp
 
 * RF chain: everything but the control decode and the bias loop, so that
 * the loop bench can open the loop at the op-amp input around the same chain.
@@ -35,7 +36,13 @@ xdecap vdd vss decap
 .subckt sisterpairdriver rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss
 
 * control
-xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
+xctrl en range_hi on1 lb1 on2 lb2 on3 lb3 on4 lb4 bias_en vdd vss ctrl
+
+* drivers of the range switches' on_b lines
+xdrv1 lb1 on1_b vdd vss switch_driver
+xdrv2 lb2 on2_b vdd vss switch_driver
+xdrv3 lb3 on3_b vdd vss switch_driver
+xdrv4 lb4 on4_b vdd vss switch_driver
 
 * bias
 xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica

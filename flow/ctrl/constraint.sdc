@@ -13,14 +13,14 @@ set_input_delay -min 1.0 -clock vclk [get_ports {en range_hi}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en range_hi}]
 
 # Outputs
-# The range switches have no setup time. Loads are the charge each line draws in a range_switch
-# schematic run at tt after a 1 ns edge, the worse edge: on_b within 10 ns (cascode-gate driver,
-# two 2 mm HV shorts and a trim; on2_b also the other pairs' trims), on within the edge itself,
-# after which the shorts' 2.8 kohm bias resistors load it as a resistance (on2 also the trims').
+# The range switches have no setup time. Each on_b line drives a switch_driver, whose input drew
+# 15 fF of charge in a tt run with a 0.2 ns edge; the driver gives the 7.2 to 8.8 pF of range-switch
+# gate. The on loads are the charge each line draws in a range_switch schematic run at tt after a
+# 1 ns edge, the worse edge, within the edge itself, after which the shorts' 2.8 kohm bias resistors
+# load it as a resistance (on2 also the trims').
 set_output_delay -max 0.0 -clock vclk [all_outputs]
 set_output_delay -min 0.0 -clock vclk [all_outputs]
-set_load 7.2 [get_ports {on1_b on3_b on4_b}]
-set_load 8.8 [get_ports on2_b]
+set_load 0.015 [get_ports {on1_b on2_b on3_b on4_b}]
 set_load 0.7 [get_ports {on1 on3 on4}]
 set_load 2.3 [get_ports on2]
 set_load 0.02 [get_ports bias_en]

@@ -17,7 +17,7 @@ while the gain falls by about 3 dB.
                ▲            │
               ipre          │
  iref ──► bias_replica ──► opamp
- en, range_hi ──► ctrl ──► on1 … on4 (and complements), bias_en
+ en, range_hi ──► ctrl ──► on1 … on4, bias_en; on1_b … on4_b through switch_driver
                               │
               core: pair1 ─ C ─ pair2 ─ C ─ pair3 ─ C ─ pair4 ─ C ─ (pair1)
               (sg13_lv common source under sg13_hv common gate,
