@@ -34,8 +34,7 @@ it3a 0 td3a dc 0 ac 1 0
 it3b 0 td3b dc 0 ac 1 180
 it4a 0 td4a dc 0 ac 1 0
 it4b 0 td4b dc 0 ac 1 180
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options method=gear reltol=1e-4 gminsteps=0
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 

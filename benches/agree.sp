@@ -19,8 +19,7 @@ venv env 0 pwl(0 0 10.0n 0.11233 18.2n 0.11233 28.2n 0.14142
 bsrc_p src_p 0 v = v(env)*sin(2*pi*2.45e9*time)
 bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options method=gear reltol=1e-4 gminsteps=0
+.options method=gear reltol=1e-4
 .save v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
 + v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss)
 + v(xdut.xrf.d1a) v(xdut.xrf.d1b) v(xdut.xrf.d2a) v(xdut.xrf.d2b) v(xdut.xrf.d3a) v(xdut.xrf.d3b) v(xdut.xrf.d4a) v(xdut.xrf.d4b)

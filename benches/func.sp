@@ -9,8 +9,7 @@ ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 sin(0 {amp} 2.45g)
 vsrc_n src_n 0 sin(0 {-amp} 2.45g)
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options method=gear reltol=1e-4 gminsteps=0
+.options method=gear reltol=1e-4
 .save v(rfout_p) v(rfout_n) v(src_p) v(src_n) i(vvdd)
 .control
 set num_threads=1

@@ -31,8 +31,6 @@ lbrk vrep inp 1e6
 cbrk inp brk 1
 vbrk brk 0 dc 0 ac 1
 
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options gminsteps=0
 .control
 set num_threads=1
 let round = 0

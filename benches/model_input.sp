@@ -14,8 +14,7 @@ ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 0.5 0
 vsrc_n src_n 0 dc 0 ac 0.5 180
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options method=gear reltol=1e-4 gminsteps=0
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,8 +24,6 @@ rln rfout_n 0 50
 
 xdut rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss sisterpairdriver
 
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options gminsteps=0
 .control
 set num_threads=1
 let vhigh = @vvdd[dc]

@@ -8,8 +8,7 @@ ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
 vrange range_drive 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vsrc_p src_p 0 0
 vsrc_n src_n 0 0
-* Source stepping for the operating point: the routed logic's buffer chains defeat gmin stepping
-.options method=gear reltol=1e-4 gminsteps=0
+.options method=gear reltol=1e-4
 .save i(vvdd) v(en) l.xdut.xrf.xdat.lp1a#branch l.xdut.xrf.xdat.lp2a#branch
 + @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 .control

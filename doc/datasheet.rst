@@ -176,9 +176,10 @@ Results
 -------
 
 The driver's rows are simulated on the merged extraction of the drawn core
-(``extracted core``), with the preamp, bias replica, op-amp and control
-decode from their schematics and every coil, decoupling and output network
-from the SPICE above them. Compression is read 1 dB below the peak gain of a
+(``extracted core``), with the preamp, bias replica and op-amp from their
+schematics, the control decode from the routed netlist of kit standard cells
+that the OpenROAD flow writes, and every coil, decoupling, switch driver and
+output network from the SPICE above them. Compression is read 1 dB below the peak gain of a
 short stepped-power transient, one per range. Binding rows count all supply
 current. The quiescent currents are held at ``tt`` only, and ``hd2`` is the
 model's figure from the pair imbalance of the extracted core. A row marked
@@ -303,11 +304,15 @@ Mismatch run
 ------------
 
 The second harmonic comes from the imbalance of each push-pull pair. The
-``hd2`` testbench runs the mismatch bench on the extracted core alone at 20
-fixed seeds per corner. For each seed it reads every device's
-transconductance and drain capacitance at 2.45 GHz and its current at a
-0.3 V drain, and the model turns the worst pair's current and capacitance
-imbalance into the second harmonic at high-range compression, untrimmed.
+``hd2`` testbench runs the mismatch bench on the extracted core at 20 fixed
+seeds per corner. For each seed it reads every device's transconductance and
+drain capacitance at 2.45 GHz and its current at a 0.3 V drain, and, on a
+second core whose gates are driven through the gate network, the amplitude
+that each gate receives. The model adds each pair's gate-drive imbalance to
+its devices' current imbalance and turns the worst pair's current and
+capacitance imbalance into the second harmonic at high-range compression,
+untrimmed. The second core's own mismatch counts in its gate amplitudes, so
+the figure errs high.
 The ``hd2`` row gives the worst seed at each corner. The output network's
 rejection at the second harmonic is not counted, so the figure errs high.
 Without mismatch the pairs cancel their second harmonic much further (last
@@ -335,7 +340,9 @@ extracted core.
 The area is that of the core alone. Every coil (gate network, preamp load,
 primaries and secondary, cascode-node coils, source ring) is a lumped model
 with Q = 10 at 2.4 GHz outside the drawn core, and the preamp, bias, op-amp,
-control decode and decoupling are not drawn.
+switch drivers and decoupling are not drawn. The control decode is placed and
+routed by the OpenROAD flow on its own, outside the core's area, and the
+flow's LVS is not run.
 
 Integration
 -----------
@@ -373,10 +380,7 @@ project's pending list.
   extracted core, made before the drain trim was resized, this voltage passed
   1.6 V about 2 dB past the high range's 1 dB point. Avoid driving the high
   range deep into compression.
-* ``pae_typical``, a stretch row, which gates nothing.
-* The model's rows (``model_agreement``, ``oip3``) and the control logic's
-  rows, which have no figures until the model and the logic's SystemVerilog
-  are in the sign-off run.
+* ``pae_typical`` and ``oip3``, stretch rows, which gate nothing.
 
 The coils are lumped models, not drawn inductors, so their layout and its
 coupling to the core are not covered by any figure here.
@@ -385,7 +389,8 @@ Running the sign-off
 --------------------
 
 On a fresh machine the first command builds the leaf netlists, makes the
-Python environment and runs the tests. The second draws and extracts the core
+Python environment, routes the control logic with the OpenROAD flow and runs
+the tests. The second draws and extracts the core
 and runs the whole sign-off of both configurations. The third draws the
 plots and writes the results tables of this datasheet from that run.
 

@@ -722,23 +722,33 @@ Operating point with the routed control logic
 ---------------------------------------------
 
 When the routed netlist of the control logic replaced the transistor-level
-decode, ngspice's first Newton solve of the operating point stopped
-converging: the logic is chains of standard-cell buffers (up to four stages,
-buf_1 to buf_16), and from an all-zero start every stage sits at its
-switching point. Gmin stepping then failed too, and source stepping found the
-operating point. The clean-clone CI run on b3fe931 failed on it, because the
-project's benches count ngspice's 'failed' lines as errors: prestab at tt
-and the model bench at fast_hot. The logic alone (control cells, a 1.2 V
-supply) needs gmin stepping as well; 1000 Newton iterations (itl1) did not
-help.
+decode, ngspice's operating point became hard to find: the logic was chains
+of standard-cell buffers up to buf_16 (the flow's answer to the 7.2 to 8.8 pF
+on_b loads), and from an all-zero start every stage sits at its switching
+point. Newton failed, then gmin stepping, and source stepping found the
+point. The clean-clone CI run on b3fe931 failed on it, because the project's
+command benches count ngspice's 'failed' lines as errors: prestab at tt and
+the model bench at fast_hot. The logic alone (its cells on a 1.2 V supply)
+needed gmin stepping as well, and 1000 Newton iterations (itl1) did not help.
 
-Fix: the benches that hold the whole driver set ``gminsteps=0``, so that
-ngspice goes from the failed Newton solve straight to source stepping, which
-ramps every source from zero as at power-up. It is still an error if source
-stepping fails. prestab at tt (``signoff sim`` on the extracted core) then
-reads a worst loop margin of 51.484 degrees, against 51.4831 degrees from the
-same deck without the option, whose operating point source stepping also
-found after gmin stepping failed; the model bench at fast_hot runs through.
+First fix, withdrawn: the benches that hold the whole driver set
+``gminsteps=0``, so that ngspice goes from Newton straight to source
+stepping. prestab at tt then read a worst loop margin of 51.484 degrees
+against 51.4831 degrees without it. But in the clean-clone CI run on
+f4d4404, source stepping failed at slow_cold in the ac, pstep, func, prestab
+and model benches ('source stepping failed', then 'Transient op failed', trouble
+at the supply's bond-wire node), so their slow_cold rows had no value.
+
+Fix: the switch drivers ("Range-switch lines beyond the standard cells",
+below) took the heavy loads off the logic,
+and its netlist became buf_1 to buf_8 and a few gates (24 cells in place of
+32). With ngspice's default order (Newton, gmin stepping, source stepping)
+and that netlist, the operating points of the ac deck (both ranges), the
+model's whole-driver deck and prestab (every analysis) converge by gmin
+stepping at tt, slow_cold and fast_hot, read from the logs of decks taken
+from that CI run with the option removed and run by hand. prestab's worst
+margin there: 51.53 degrees (tt), 55.40 (slow_cold), 49.58 (fast_hot). The
+option is gone, and a 'failed' line still stops a bench.
 
 Second harmonic: the gate network's share
 -----------------------------------------
@@ -781,3 +791,28 @@ flow's load on the on_b pins. The flow (``make flow``) then reports 0
 violations, setup slack 13.9 ns and hold slack 1.15 ns, with 24 cells in
 place of 32. ``signoff sim`` at tt on the extracted core: function 16.30 dB,
 quiescent current 43.1 and 30.4 mA, start-up 0.68 us.
+
+The model's bias under drive
+----------------------------
+
+The first model read each device's gate-source bias as the gate over ground
+and held it there under drive. Its small-signal gain fell short of the
+transistors' and its compression came early, because the transconductance
+at 3.3 mA is steep in the bias: the source corners sit about 7 mV over
+ground at idle, carrying two devices' current through the ring and the
+ground pin, and the current that the drive rectifies raises them further.
+
+Fix: the model's whole-driver block run reads the gate, source corner,
+drain, rail and ground voltages and the supply and core currents at idle,
+and turns them into the resistances of the dc path (``BiasPath``): ground
+pin, ring, supply pin and drain feed. Under drive the gate stays where the
+slow bias loop held it, and each device's bias and drain voltage follow its
+own dc current, found by iteration. The current table comes from the stack
+run (drain 0 to 2.8 V, gate -1.8 to 2.2 V). Two differences remain. The
+quasi-static table gives more expansion ahead of compression than the
+transistors show (5.4 against 3.3 dB at tt in the high range), and the
+model's compression lies about 1 dB above the transistors' (19.86 against
+18.89 dBm, ``signoff sim`` model and pstep at tt on the extracted core
+before the switch drivers). The agree bench holds the difference with its
+own nine-step transient: 0.96 dB at tt, inside the 1 dB limit with little
+margin.

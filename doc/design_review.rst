@@ -6,11 +6,14 @@ given only the requirements and the plan. The first round (R1 to R10) was held
 before any design work. The second round (R11 to R20) read the first
 transistor-level cut as netlists and waveforms, and adds three cases from a
 second reading of the plan (R11 to R13). Each finding is a fault shown with a
-concrete case, and the plan was fixed after each round.
+concrete case, and the plan was fixed after each round. R21 to R26 are faults
+met later in the work itself, on the drawn core, the routed control logic and
+the model, written in the same form.
 
 The last column gives the result of the covering run on the drawn core. Unless
 it says otherwise, every figure in it is from the merged extraction of the
-core (with the preamp, bias and op-amp from their schematics), from the whole
+core (with the preamp, bias and op-amp from their schematics and the control
+logic from its routed netlist), from the whole
 sign-off run named in the README, with compression read 1 dB below the peak
 gain. Ac sweeps and crossing runs are dev runs described in the design notes.
 
@@ -162,3 +165,21 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - Sections and gate coils chosen from an ac sweep over the corners and crossings together; drain trim 0.6 pF per side.
      - ac at the crossings; row s11_high_slow_hot; ac prints the drain-load angle in both ranges
      - s11_high_slow_hot -10.80 dB; low-range angle within 13 degrees of real at every corner and crossing.
+   * - R24
+     - With the routed control logic in the driver, ngspice's Newton solve and then its gmin stepping failed at the operating point (prestab at tt, model at fast_hot), and the benches stopped on the warning (found on the routed logic).
+     - high
+     - The switch drivers of R25 took the heavy loads off the logic, whose chains then end at buf_8, and ngspice's default order (Newton, gmin stepping, source stepping) converges. Source stepping alone (gminsteps=0), tried first, failed at slow_cold in the ac, pstep, func, prestab and model benches, while startup and loop ran there.
+     - prestab and model at every corner; every bench's log read for 'failed'
+     - RESULT_R24
+   * - R25
+     - Each range switch's on_b line carries 7.2 to 8.8 pF of gate, beyond the 4.8 pF that any kit cell is rated for, and the routed logic reported 8 slew and capacitance violations (found on the routed logic).
+     - medium
+     - A two-inverter switch driver on each on_b line beside the logic, so that the logic drives 15 fF.
+     - flow_violations row; func and startup at every corner
+     - RESULT_R25
+   * - R26
+     - The model's second harmonic read each pair's imbalance with ideal gate sources, so a slip in the gate network could not move it.
+     - medium
+     - The mismatch bench drives a second core's gates through the gate network and the model adds each side's gate-drive imbalance; a planted fault (a coupling capacitor wired to the other side's gate) must fail the hd2 row.
+     - hd2 at every corner; the fault run
+     - RESULT_R26

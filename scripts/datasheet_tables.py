@@ -23,7 +23,7 @@ OWN_SOURCES = {
 CONDITIONS = {"temp": "{} °C", "vdd": "{} V"}
 
 # Figures that benches print and no row judges, with the log that holds them
-LOGS = {"ac": "run.log", "pstep": "post.log"}
+LOGS = {"ac": "run.log", "pstep": "post.log", "model": "command.log"}
 OTHER_FIGURES = [
     ("ac", "gain_low_db", "Small-signal gain, low range, at 2.45 GHz", "dB"),
     ("pstep", "expansion_high_db", "Gain expansion ahead of compression, high range", "dB"),
@@ -32,6 +32,20 @@ OTHER_FIGURES = [
     ("pstep", "de_high_pct", "Drain efficiency at high-range compression", "%"),
     ("pstep", "ripple_1db_high_mv", "Supply ripple, vdd to vss, at high-range compression", "mV"),
     ("pstep", "hd2_high_dbc", "Second harmonic at high-range compression, no mismatch", "dBc"),
+]
+# The model's own figures, per range
+MODEL_FIGURES = [
+    ("model", name.format(band=band), f"{text}, {band} range", unit)
+    for band in ("high", "low")
+    for name, text, unit in (
+        ("gain_ss_{band}_db", "Small-signal gain at 2.45 GHz", "dB"),
+        ("op1db_{band}_dbm", "Output 1 dB compression, 1 dB below the peak gain", "dBm"),
+        ("pae_{band}_pct", "Power-added efficiency at compression", "%"),
+        ("expansion_{band}_db", "Gain expansion ahead of compression", "dB"),
+        ("oip3_{band}_dbm", "Output third-order intercept", "dBm"),
+        ("rl_{band}_ohm", "Per-drain load, real part", "ohm"),
+        ("eta_out_{band}", "Output network efficiency", "ratio"),
+    )
 ]
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
@@ -85,9 +99,9 @@ def read_printed(path):
     return printed
 
 
-def other_table(spec):
+def other_table(spec, title="Other figures of the same run, extracted core", figures=OTHER_FIGURES):
     lines = [
-        ".. list-table:: Other figures of the same run, extracted core",
+        f".. list-table:: {title}",
         "   :header-rows: 1",
         "   :widths: 44 12 12 12 8 12",
         "",
@@ -97,7 +111,7 @@ def other_table(spec):
         "     - Bench",
     ]
     logs = {}
-    for bench, name, text, unit in OTHER_FIGURES:
+    for bench, name, text, unit in figures:
         cells = []
         for corner in CORNERS:
             path = spec / bench / corner / LOGS[bench]
@@ -222,6 +236,8 @@ def main():
         values = read_values(results / "spec/values.csv")
         values.update(read_values(core / "spec/values.csv"))
         other = other_table(results / "spec")
+        other += other_table(results / "spec", "The model's figures in the same run, from its block runs on the extracted core",
+                             MODEL_FIGURES)
     except (FileNotFoundError, KeyError, ValueError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
