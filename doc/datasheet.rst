@@ -192,7 +192,8 @@ row without figures was not measured in that run.
    :alt: Gain and PAE against output power, both ranges, three corners
 
    Gain and PAE against output power at ``tt``, ``slow_cold`` and
-   ``fast_hot``, from the same run as the tables. Solid lines with dots are
+   ``fast_hot``, drawn by ``scripts/plot_datasheet.py`` from the same run as
+   the tables. Solid lines with dots are
    the stepped-power transients of the extracted core, and dashed lines are
    the model's full power sweeps at the same corners.
 
@@ -200,40 +201,64 @@ row without figures was not measured in that run.
    :alt: Small-signal gain and input return loss over 2.4 to 2.5 GHz
 
    Small-signal gain and input return loss over the band in both ranges,
-   from the same run as the tables. Solid lines with dots are the ac
+   drawn by ``scripts/plot_datasheet.py`` from the same run as the tables.
+   Solid lines with dots are the ac
    testbench on the extracted core, and dashed lines are the model's gain.
    The dotted lines are the specification's limits.
 
 Model
 -----
 
-The Python model implements the distributed active transformer's class-A
-and class-B equations for output power, gain, drain efficiency and PAE, with
-AM-AM compression, the second harmonic from pair mismatch, two-tone IM3 and
-gain across the band in both ranges. It takes transconductance, knee
-voltage, per-drain load and passive efficiency from block simulations that
-the same sign-off run makes at each corner. Its output 1 dB compression in
-the high range at ``tt`` is held within 1 dB of the extracted core
-(``model_agreement``).
+The Python model (``sisterpairdriver/model.py``) implements the distributed
+active transformer's class-A and class-B equations for output power, gain,
+drain efficiency and PAE, with AM-AM compression, the second harmonic from
+pair mismatch, two-tone IM3 and gain across the band in both ranges. Its
+parameters come from three block runs that its own testbench makes at the
+same corner on the same netlists: the whole driver at small signal (gate
+drive per volt of input, input power, and the dc voltages and currents that
+set each device's bias under drive), the core's stack (transconductance at
+2.45 GHz, gate admittance and a table of drain current over gate and drain
+voltage, from which come the large-signal transconductance and the knee),
+and the output network as a ten-port impedance matrix in both ranges, read
+into scikit-rf (per-drain load and output-network efficiency). The
+compression point is read 1 dB below the peak gain of a full power sweep,
+the rule that the stepped-power testbench uses.
 
-.. note::
-
-   The model's figures in each range (output 1 dB compression, PAE and gain)
-   and its output IP3 come from the final sign-off run and are placed here
-   with it.
+Its figures per range and corner are in the last table of the results. At
+``tt`` the model's high-range compression is 19.86 dBm against 18.89 dBm on
+the extracted core, and the ``agree`` testbench, which steps the
+transistors' input power nine times from -12 to +4 dBm in the high range,
+holds the difference under 1 dB (``model_agreement``, 0.963 dB). The model
+is not held at the other corners: at ``slow_cold`` it places the high
+range's compression 3.4 dB above the transistors', and at every corner it
+shows 1.3 to 3.4 dB more gain expansion than the transistors in either
+range. Use it for
+trends and for the band, not for the compression point away from ``tt``.
+The output IP3 (``oip3``, a stretch row) is the model's, from two tones
+10 dB below its own compression point.
 
 Control logic
 -------------
 
-The enable and range decode is built from kit standard cells and is
-simulated at transistor level in every driver testbench above.
+The enable and range decode is ``rtl/ctrl.sv``, synthesisable
+SystemVerilog: ``en`` low holds every pair off, every primary shorted and the
+bias disabled, and ``range_hi`` turns pairs 2 and 4 on while enabled. The
+kit's stock OpenROAD flow synthesises, places and routes it on its own die
+and writes its netlist of kit standard cells as SPICE
+(``build/flow/ctrl.spice``), which every driver testbench above simulates at
+transistor level. Each range switch's ``on_b`` line carries 7.2 to 8.8 pF of
+gate, more than a kit cell is rated to drive, so a two-inverter switch
+driver (``spice/switch_driver.sp``) sits on each of the four lines and the
+logic drives 15 fF.
 
-.. note::
-
-   The figures of the control logic (its self-checking testbench, the reset
-   test in Icarus, and the setup slack, hold slack and violations of the
-   OpenROAD flow) come from the final sign-off run and are placed here with
-   it. Until then their rows in the results tables have no figures.
+The decode is timed against a virtual 20 ns clock, since ``en`` and
+``range_hi`` come from registers of the system's 50 MHz clock; the flow's
+figures (``flow_setup_slack``, ``flow_hold_slack``, ``flow_violations``) are
+the worst of its slow and fast Liberty corners with a 5% derate. A
+self-checking Icarus testbench compares the decode with a reference model
+(``logic_bench``) and a reset test counts unknown outputs from power-up with
+``en`` low (``logic_reset``). The flow's own LVS is not run, so the routed
+layout is not checked against its netlist.
 
 Crossings of the corners
 ------------------------
@@ -381,6 +406,8 @@ project's pending list.
   1.6 V about 2 dB past the high range's 1 dB point. Avoid driving the high
   range deep into compression.
 * ``pae_typical`` and ``oip3``, stretch rows, which gate nothing.
+* The model is held to the transistors at ``tt`` only (``model_agreement``);
+  away from ``tt`` its compression point can lie several dB high (see Model).
 
 The coils are lumped models, not drawn inductors, so their layout and its
 coupling to the core are not covered by any figure here.

@@ -50,7 +50,7 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - high
      - The drawn core is simulated from its own extracted netlist with parallel fingers merged.
      - device count of the merged netlist; bench times on it
-     - Magic writes 12,824 devices and the merged netlist 80, with every capacitance kept. The models configuration now simulates it; pstep takes 10.4 to 11.3 minutes per corner on it.
+     - Magic writes 12,824 devices and the merged netlist 80, with every capacitance kept. The models configuration now simulates it; pstep takes 10.7 to 11.4 minutes per corner on it.
    * - R5
      - PAE budgeted at saturation; at the 1 dB point fast_hot PAE falls to about 15%.
      - medium
@@ -62,7 +62,7 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - medium
      - Expansion budgeted (aim at most 3 dB) and printed; the model is to take its large-signal transconductance from the stack sweep.
      - pstep prints expansion at every corner; agree at tt
-     - High-range expansion 3.3 dB (tt), 0.8 dB (slow_cold), 3.8 dB (fast_hot), past the 3 dB aim at tt and fast_hot. The model and agree are not built yet (pending).
+     - High-range expansion 3.3 dB (tt), 0.8 dB (slow_cold), 3.8 dB (fast_hot), past the 3 dB aim at tt and fast_hot. The model, with its large-signal transconductance from the stack's current table, shows 5.4, 4.0 and 5.2 dB; its high-range compression lies 0.963 dB from the transistors' at tt (model_agreement, met) and 3.4 dB above them at slow_cold, where no row holds it.
    * - R7
      - pstep reads an unsettled supply: 1 nH bond wires with about 50 pF on chip ring for 20 ns after each step.
      - high
@@ -98,13 +98,13 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - high
      - An sg13_hv_nmos cascode over each preamp device, feedback from the cascode drain.
      - pstep prints the largest Vds, Vgs and Vgd of every LV device and Vds and Vgd of every HV device over both sweeps; rows of the project's own at 1.6 V and 3.0 V
-     - On the extracted core LV reaches 1.74 V (tt) and 2.04 V (fast_hot), the common-source devices' gate-drain voltage (R22, pending); 1.50 V at slow_cold. HV at most 2.39 V (fast_hot).
+     - On the extracted core LV reaches 1.74 V (tt) and 2.04 V (fast_hot), the common-source devices' gate-drain voltage (R22, pending); 1.50 V at slow_cold. HV at most 2.40 V (fast_hot).
    * - R13
      - The preamp is a feedback amplifier with a resonant load, and its stability was never shown. In common mode the gate junctions are no ground, and a 100 ohm source with a floating centre gives no damping.
      - medium
      - Loop gain of the preamp's feedback measured with a Tian probe, held by a row of the project's own (at least 45 degrees).
      - prestab in both ranges at every corner, differential and common mode, source centre grounded and floating
-     - Differential loop gain stays under 0 dB. Worst margin 49.5 to 55.3 degrees over the corners (common mode, floating source) and 47.4 degrees at the crossings.
+     - Differential loop gain stays under 0 dB. Worst margin 49.6 to 55.4 degrees over the corners (common mode, floating source) and 47.4 degrees at the crossings.
    * - R14
      - The output network's sections were a 1.73:1 step-down, where the specification asks for 1:1.
      - high
@@ -146,7 +146,7 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - medium
      - Units written as one kit instance with m in the schematic and the merged extraction.
      - bench run times printed by CI
-     - pstep takes 10.4 to 11.3 minutes per corner for both ranges on the extracted core, and the whole CI about 21 minutes.
+     - pstep takes 10.7 to 11.4 minutes per corner for both ranges on the extracted core, and the whole CI about 31 minutes with the model, agree, logic and flow benches.
    * - R21
      - The drawn core couples each drain to its cascode node with 3.0 pF, mostly the kit device's own interleaved strips, and adds 3.7 to 4.3 pF to the drains and cascode nodes, which detuned the passives (found on the extracted core).
      - high
@@ -170,16 +170,16 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - high
      - The switch drivers of R25 took the heavy loads off the logic, whose chains then end at buf_8, and ngspice's default order (Newton, gmin stepping, source stepping) converges. Source stepping alone (gminsteps=0), tried first, failed at slow_cold in the ac, pstep, func, prestab and model benches, while startup and loop ran there.
      - prestab and model at every corner; every bench's log read for 'failed'
-     - RESULT_R24
+     - Every bench ran at every corner in the clean-clone CI run on dcf6aa8. The ac, prestab and model decks with that logic, run by hand at tt, slow_cold and fast_hot, found every operating point by gmin stepping. preamp_stability 51.53, 55.40 and 49.58 degrees.
    * - R25
      - Each range switch's on_b line carries 7.2 to 8.8 pF of gate, beyond the 4.8 pF that any kit cell is rated for, and the routed logic reported 8 slew and capacitance violations (found on the routed logic).
      - medium
      - A two-inverter switch driver on each on_b line beside the logic, so that the logic drives 15 fF.
      - flow_violations row; func and startup at every corner
-     - RESULT_R25
+     - flow_violations 0, setup slack 13.91 ns, hold slack 1.153 ns; function 16.30, 16.84 and 15.29 dB; startup 0.68, 0.80 and 0.57 us.
    * - R26
      - The model's second harmonic read each pair's imbalance with ideal gate sources, so a slip in the gate network could not move it.
      - medium
      - The mismatch bench drives a second core's gates through the gate network and the model adds each side's gate-drive imbalance; a planted fault (a coupling capacitor wired to the other side's gate) must fail the hd2 row.
      - hd2 at every corner; the fault run
-     - RESULT_R26
+     - hd2 -47.77 (tt), -49.32 (slow_cold) and -46.99 dBc (fast_hot), worst of 20 seeds; the planted fault was caught in that run; a signoff sim hd2 run at tt on a faulted copy read -26.5 to -25.3 dBc.

@@ -8,18 +8,11 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import limit_text, worst
+from results_table import OWN_SOURCES, limit_text, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# Benches whose figures are not transistor simulations
-OWN_SOURCES = {
-    "model": "model",
-    "agree": "model against extracted core",
-    "logic": "RTL (Icarus)",
-    "flow": "routed logic (OpenROAD)",
-}
 CONDITIONS = {"temp": "{} °C", "vdd": "{} V"}
 
 # Figures that benches print and no row judges, with the log that holds them

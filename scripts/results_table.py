@@ -6,6 +6,14 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
+# Benches whose figures are not transistor simulations
+OWN_SOURCES = {
+    "model": "model",
+    "agree": "model against extracted core",
+    "logic": "RTL (Icarus)",
+    "flow": "routed logic (OpenROAD)",
+}
+
 
 def limit_text(row):
     parts = []
@@ -76,7 +84,10 @@ def main():
             cells.append(f"{value:.4g}{mark}")
             sources.add(netlist)
         source = ", ".join(sorted(sources)) if sources else "not measured"
-        if sources and "(model)" in row.get("about", ""):
+        bench = row["figure"].split(".")[0]
+        if sources and bench in OWN_SOURCES:
+            source = OWN_SOURCES[bench]
+        elif sources and "(model)" in row.get("about", ""):
             source = f"model, from {source} imbalance"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")

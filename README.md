@@ -32,29 +32,34 @@ while the gain falls by about 3 dB.
 ## Results
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
-commit 1015af0 with an empty HOME, which ended with exit 0. Later commits
-change documents, the plot and the plot script's title, and move one row
-within the driver's configuration. Clean-clone runs on commits a6417d7 and
-483a0a1 ended with exit 0 and the same table. The driver's
-rows are simulated on the merged extraction of the drawn core (`extracted
-core`), with the preamp, bias replica, op-amp and control decode from their
-schematics and every coil, decoupling and output network from the SPICE above
-them. `hd2` is the model's
-figure from the pair imbalance that the mismatch bench measured on the
-extracted core, the worst of 20 fixed seeds at each corner.
+commit dcf6aa8 with an empty HOME, which ended with exit 0 after about 31
+minutes on this machine. Later commits change documents and the two table
+scripts' source labels only. The driver's rows are simulated on the merged
+extraction of the drawn core (`extracted core`), with the preamp, bias
+replica and op-amp from their schematics, the control decode from the routed
+netlist of kit cells that the OpenROAD flow writes, and every coil,
+decoupling, switch driver and output network from the SPICE above them.
+`hd2` is the model's figure from the pair imbalance that the mismatch bench
+measured on the extracted core (with each gate's drive through the gate
+network), the worst of 20 fixed seeds at each corner. `oip3` is the model's,
+`model_agreement` compares the model with the transistors at tt, the logic
+rows come from Icarus, and the flow rows from the routed decode.
 `s11_high_slow_hot` is slow_cold's devices, supply and passives at 85 °C. The
 verdict of `signoff/sisterpairdriver.toml` was `SIGNOFF OPEN`: every failing
-item is on the pending list. The last six rows are the project's own.
+item is on the pending list, and its three planted faults were caught (pair
+2's coupling capacitors swapped, by `gain_min`; a coupling capacitor wired
+to the other side's gate, by `hd2`; an inverted range decode, by the logic
+bench). The last six rows are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
 | gain_min | ≥ 13 | 15.63 | 15.7 | 14.38 | dB | extracted core |
 | gain_max | ≤ 19 | 16.33 | 17.19 | 15.34 | dB | extracted core |
-| op1db_high | ≥ 14 | 18.89 | 15.26 | 19.54 | dBm | extracted core |
-| op1db_low | ≥ 8 | 12.9 | 10.89 | 13.51 | dBm | extracted core |
-| range_step | ≥ 4.5 and ≤ 7.5 | 5.992 | 4.361 (miss) | 6.029 | dB | extracted core |
-| pae | ≥ 15 | 22.43 | 16.63 | 20.84 | % | extracted core |
-| hd2 | ≤ -35 | -48.19 | -49.53 | -47.35 | dBc | model, from extracted core imbalance |
+| op1db_high | ≥ 14 | 18.89 | 15.25 | 19.53 | dBm | extracted core |
+| op1db_low | ≥ 8 | 12.89 | 10.89 | 13.5 | dBm | extracted core |
+| range_step | ≥ 4.5 and ≤ 7.5 | 5.994 | 4.365 (miss) | 6.032 | dB | extracted core |
+| pae | ≥ 15 | 22.43 | 16.63 | 20.83 | % | extracted core |
+| hd2 | ≤ -35 | -47.77 | -49.32 | -46.99 | dBc | model, from extracted core imbalance |
 | s11_high | ≤ -10 | -15.46 | -14.83 | -13.63 | dB | extracted core |
 | s11_low | ≤ -10 | -12.83 | -16.99 | -11.35 | dB | extracted core |
 | iq_high | ≤ 50 | 43.12 | – | – | mA | extracted core |
@@ -63,80 +68,64 @@ item is on the pending list. The last six rows are the project's own.
 | function | ≥ 13 and ≤ 19 | 16.3 | 16.84 | 15.29 | dB | extracted core |
 | bias_pm_high | ≥ 45 | 67.54 | 71.05 | 63.83 | deg | extracted core |
 | bias_pm_low | ≥ 45 | 66.82 | 70.27 | 63.17 | deg | extracted core |
-| startup | ≤ 2 | 0.676 | 0.7975 | 0.5713 | us | extracted core |
-| model_agreement | ≤ 1 | 0.96 | – | – | dB | model against extracted core (signoff sim, see below) |
-| logic_bench | ≤ 0 | 0 | – | – |  | RTL, Icarus (signoff sim) |
-| logic_reset | ≤ 0 | 0 | – | – |  | RTL, Icarus (signoff sim) |
-| flow_setup_slack | ≥ 0 | 9.907 | – | – | ns | routed logic, slow and fast Liberty, 5% derate (signoff sim) |
-| flow_hold_slack | ≥ 0 | 1.209 | – | – | ns | routed logic, slow and fast Liberty, 5% derate (signoff sim) |
-| flow_violations | ≤ 0 | 8 (miss) | – | – |  | routed logic (signoff sim) |
-| oip3 (stretch) | ≥ 24 | 22.13 (miss) | – | – | dBm | model, from extracted core (signoff sim) |
+| startup | ≤ 2 | 0.6761 | 0.7977 | 0.5712 | us | extracted core |
+| model_agreement | ≤ 1 | 0.963 | – | – | dB | model against extracted core |
+| logic_bench | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
+| logic_reset | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
+| flow_setup_slack | ≥ 0 | 13.91 | – | – | ns | routed logic (OpenROAD) |
+| flow_hold_slack | ≥ 0 | 1.153 | – | – | ns | routed logic (OpenROAD) |
+| flow_violations | ≤ 0 | 0 | – | – |  | routed logic (OpenROAD) |
+| oip3 (stretch) | ≥ 24 | 22.13 (miss) | 21.58 (miss) | 23.26 (miss) | dBm | model |
 | pae_typical (stretch) | ≥ 30 | 22.43 (miss) | – | – | % | extracted core |
-| preamp_stability | ≥ 45 | 51.47 | 55.34 | 49.53 | deg | extracted core |
-| overdrive_high | ≥ 2 | 9.04 | 10.39 | 8.078 | dB | extracted core |
-| overdrive_low | ≥ 2 | 10.47 | 10.93 | 9.011 | dB | extracted core |
-| lv_stress | ≤ 1.6 | 1.739 (miss) | 1.499 | 2.043 (miss) | V | extracted core |
-| hv_stress | ≤ 3.0 | 2.144 | 1.739 | 2.394 | V | extracted core |
+| preamp_stability | ≥ 45 | 51.53 | 55.4 | 49.58 | deg | extracted core |
+| overdrive_high | ≥ 2 | 9.042 | 10.39 | 8.081 | dB | extracted core |
+| overdrive_low | ≥ 2 | 10.47 | 10.93 | 9.016 | dB | extracted core |
+| lv_stress | ≤ 1.6 | 1.738 (miss) | 1.499 | 2.043 (miss) | V | extracted core |
+| hv_stress | ≤ 3.0 | 2.148 | 1.741 | 2.398 | V | extracted core |
 | s11_high_slow_hot | ≤ -10 | – | -10.8 | – | dB | extracted core |
 
-Rows marked (miss) and rows that are not measured are in `signoff/pending`
-with their reasons. The stretch rows gate nothing.
+Rows marked (miss) are in `signoff/pending` with their reasons. The stretch
+rows gate nothing.
 
 The core's own configuration, `signoff/core.toml`, ended with `SIGNOFF PASS`
-in the same run (DRC, LVS, extraction, its row and its layout fault). Its row
-is from the merged extraction of the drawn core (`layout` below).
+in the same run (DRC, LVS, extraction, its row and its planted layout fault,
+an open cascode node). Its row is from the merged extraction of the drawn
+core (`layout` below); the core's area is 1.6585 mm².
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
 | core_knee_current | ≥ 90 | 246.7 | 141.5 | 298.2 | mA | layout |
 
-Other figures from the same run (extracted core):
+The model's own figures in the same run, from its block runs on the extracted
+core at each corner (the transistors' figures are in the table above):
 
-| Figure | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|
-| small-signal gain, low range, 2.45 GHz (dB) | 13.31 | 14.02 | 11.92 | ac |
-| drain-load angle of pair 1, high / low range (deg) | 11.5 / 5.4 | 6.8 / −2.9 | 15.4 / 12.9 | ac |
-| per-drain load, high / low range (Ω) | 30.0 / 49.6 | 30.7 / 50.0 | 29.4 / 48.5 | ac |
-| gain expansion, high range (dB) | 3.33 | 0.81 | 3.83 | pstep |
-| preamp compression at the driver's 1 dB point, high / low range (dB) | −0.52 / −1.23 | −0.23 / −0.77 | 0.80 / −0.52 | pstep |
-| lowest drain voltage at the 1 dB point, high / low range (V) | 0.31 / 0.28 | 0.44 / 0.28 | 0.42 / 0.37 | pstep |
-| drain-swing ratio, high over low range | 0.94 | 0.78 | 0.94 | pstep |
-| output-network efficiency at the 1 dB point, high / low range | 0.60 / 0.42 | 0.60 / 0.42 | 0.60 / 0.42 | pstep |
-| second harmonic at the 1 dB point, high range, no mismatch (dBc) | −66.2 | −69.4 | −65.9 | pstep |
-| vdd–vss ripple at the 1 dB point, high range (mV) | 7.1 | 4.3 | 12.3 | pstep |
-| fundamental current at each corner, low range (mA) | 42 | 32 | 46 | pstep |
-| stack drain loss at idle (mS) | 0.42 | −0.03 | 1.00 | stack |
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| small-signal gain, high / low range (dB) | 15.69 / 12.68 | 16.04 / 13.16 | 16.65 / 13.26 |
+| output 1 dB compression, high / low range (dBm) | 19.86 / 14.21 | 18.70 / 13.07 | 20.91 / 15.14 |
+| PAE at compression, high / low range (%) | 28.71 / 20.41 | 27.60 / 19.07 | 34.39 / 23.59 |
+| gain expansion, high / low range (dB) | 5.41 / 4.30 | 4.00 / 3.52 | 5.18 / 3.92 |
+| output IP3, high / low range (dBm) | 22.13 / 16.50 | 21.58 / 15.64 | 23.26 / 17.76 |
+| per-drain load, high / low range (Ω) | 29.67 / 48.69 | 30.35 / 49.29 | 28.99 / 47.37 |
+| output network efficiency, high / low range | 0.72 / 0.54 | 0.74 / 0.54 | 0.70 / 0.52 |
 
-The plot was drawn by `scripts/plot_pstep.py` (since replaced by `scripts/plot_datasheet.py`) from the tt stepped-power table
-of that run, and the tables by `scripts/results_table.py` from its
-`spec/values.csv` files. In that run each bench took, per corner, 3 to 7 s
-(ac, loop), 13 to 17 s (prestab), 20 to 24 s (startup), 98 to 100 s (func),
-at most 2.2 s per seed (hd2) and 623 to 678 s (pstep, both ranges). The
-driver's configuration took 935 s, including Magic's extraction of the core,
-and the core's 833 s beside it. The whole `.ci/run` took about 21 minutes on
-eight cores.
+The model holds the transistors' compression within 1 dB at tt only
+(`model_agreement`, 0.963 dB). At slow_cold it places the high range's
+compression 3.4 dB above the transistors' (18.70 against 15.25 dBm). The
+model does not carry the swing of the source corners that, by the design
+notes' slow and cold entries, stops the high range's drains at that corner;
+that this accounts for the gap was not checked. At every corner its gain
+expansion is larger than the transistors'. The datasheet
+(`doc/datasheet.rst`) carries the same run's tables, its other figures and
+the plots of gain and PAE against output power and of the band, drawn by
+`scripts/plot_datasheet.py` from this run.
 
-The model, agreement, logic and flow rows above are not from that CI run.
-They come from single `signoff sim` runs at tt made while the model and the
-logic were built (commit b3fe931's sources): `model` and `agree` on a project
-copy whose core schematic is the extracted core's netlist (`--schematic`), and
-`logic` and `flow` on the project itself. At tt the agree bench read op1dB
-18.90 dBm on the transistors (nine steps, -12 to +4 dBm, peak gain 19.15 dB
-against 19.20 dB in the full sweep) and 19.86 dBm from the model. The model's
-small-signal gain is 15.69 dB against the transistors' 15.87 dB, its gain
-expansion 5.4 dB against 3.3 dB, and its PAE at compression 28.7% against
-22.5%. A clean-clone `.ci/run` on commit b3fe931 failed (exit 2): ngspice's
-warning 'Dynamic gmin stepping failed' stopped the prestab bench at tt and
-the model bench at fast_hot (the command benches treat any line with
-'failed' as an error), so `preamp_stability` gave no value and
-`make datasheet` found no fast_hot model sweep. The warning is new with the
-routed control netlist and has not been looked into. In that run the model
-bench gave oip3 at tt and slow_cold, the faults (gate network and logic)
-were caught, and core.toml ended with SIGNOFF PASS.
-
-The datasheet (`doc/datasheet.rst`) is a draft: its plots (`make datasheet`)
-need a whole run with the model bench, and its results tables were generated
-from the CI run on 483a0a1.
+In that run each bench took, per corner, 2 to 8 s (ac, loop), 14 to 20 s
+(prestab), 22 to 24 s (startup), 24 to 25 s (model), 86 to 93 s (func), 1.4
+to 3.6 s per seed (hd2) and 643 to 682 s (pstep, both ranges); agree took
+174 s at tt, the flow 59 s inside the driver's configuration and 86 s in
+`make flow`, the logic 0.2 s. The driver's configuration took 892 s and the
+core's 531 s beside it.
 
 ## The drawn core
 
@@ -157,7 +146,8 @@ kit device's own strips, and the passives around the core are tuned with it.
 ## Set-up and use
 
 On a fresh machine these two commands do everything. The first builds the
-leaf netlists, makes the Python environment and runs the tests. The second
+leaf netlists, makes the Python environment, routes the control logic with
+the OpenROAD flow and runs the tests. The second
 draws and extracts the core and runs the whole sign-off of both
 configurations.
 
@@ -167,8 +157,9 @@ make signoff
 ```
 
 `.ci/run` does both, installs the system packages it needs, runs the two
-configurations side by side, and prints the pending list and the run time of
-every bench.
+configurations side by side, runs the stack bench at every corner, draws the
+datasheet's plots and tables from the run (`make datasheet`), and prints the
+pending list and the run time of every bench.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs the benches at the typical, slow and fast corners and holds every
@@ -181,9 +172,11 @@ you work:
 signoff sim signoff/sisterpairdriver.toml pstep --corner tt
 ```
 
-The project also needs ngspice, xschem, Magic and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Python packages are in `requirements.txt`. The stepped-power
-measurement reads ngspice raw files with `spicelib` (from PyPI).
+The project also needs ngspice, xschem, Magic, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and the IHP SG13G2
+PDK under `$PDK_ROOT`. Python packages are in `requirements.txt`. The
+stepped-power measurement reads ngspice raw files with `spicelib`, and the
+model uses NumPy, SciPy and scikit-rf (all from PyPI).
 
 ## Ports
 
@@ -216,7 +209,11 @@ two devices, so the ground connection of the corners must be short: with
 | loop | deck | bias loop phase margin in both ranges |
 | prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback, differential and common mode, source centre grounded and floating |
 | func | deck | gain of the whole driver enabled through its pins |
-| hd2 | command, `python -m sisterpairdriver.hd2` | pair imbalance of the extracted core from the mismatch bench at 20 fixed seeds, second harmonic from the model |
+| hd2 | command, `python -m sisterpairdriver.hd2` | pair imbalance of the extracted core from the mismatch bench at 20 fixed seeds, with each gate's drive through the gate network read on a second core; second harmonic from the model |
+| model | command, `python -m sisterpairdriver.modelbench` | the model's gain, compression, PAE, expansion, OIP3, per-drain load and network efficiency per range, from three block runs at the same corner (whole driver small-signal, core stack, output network); full power sweeps and band gain as CSV and a plot |
+| agree | command, `python -m sisterpairdriver.agree` | the high range's compression on the transistors (nine power steps) and the model's, and their difference, at tt |
+| logic | command, `python -m sisterpairdriver.logic` | failures of the self-checking Icarus bench of `rtl/ctrl.sv` and unknown outputs of its reset bench |
+| flow | command, `python -m sisterpairdriver.flow` | the OpenROAD flow on `rtl/ctrl.sv`: setup and hold slack at the slow and fast corners with a 5% derate, violations of the routed design, run time; writes the routed netlist as SPICE |
 | stack | deck (`make stack`) | pair 1 of the core with its range switch: stack current at the knee, gm, drain and cascode-node capacitance, drain loss |
 | core_stack | deck, core configuration | lowest drain current of the extracted core at the knee |
 
@@ -225,14 +222,16 @@ two devices, so the ground connection of the corners must be short: with
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: preamp, pp_pair, range_switch, bias_replica, opamp |
-| `spice/` | SPICE above the leaf cells: coil model, gate network, core, output transformer (dat), cascode-node coils (xnode), source ring, decoupling, control decode, top level |
+| `spice/` | SPICE above the leaf cells: coil model, gate network, core, output transformer (dat), cascode-node coils (xnode), source ring, decoupling, switch drivers, top level |
+| `rtl/` | the range and enable decode in SystemVerilog and its two Icarus benches |
+| `flow/ctrl/` | the decode's settings, constraints and report scripts for the kit's stock OpenROAD flow, whose routed netlist (`build/flow/ctrl.spice`) the analog benches simulate |
 | `benches/` | ngspice decks and the shared bench rig |
 | `layout/` | the core's Magic script, the merge of its extraction, its picture and make rules |
-| `sisterpairdriver/` | the stepped-power measurement, the second-harmonic model and the command benches |
+| `sisterpairdriver/` | the stepped-power measurement, the model of the distributed active transformer (`model.py`, its block runs in `blocks.py`) and the command benches |
 | `tests/` | tests of the measurement and the model, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `scripts/` | bench run times, the results table and the gain and PAE plot |
-| `doc/` | the design review, the design notes and the plots |
+| `scripts/` | bench run times, the README results table, and the datasheet's plots and results tables |
+| `doc/` | the datasheet, the design review, the design notes and the plots |
 
 Every coil is a lumped model with Q = 10 at 2.4 GHz, outside the drawn core.
 Resistors are rsil and capacitors cap_cmim. Each bench feeds the supply and
