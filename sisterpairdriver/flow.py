@@ -72,7 +72,7 @@ def check(folder, environment, results):
     """Slack and violations of the routed design."""
     print("flow: checking the routed design", file=sys.stderr)
     output = run_tool([tool("openroad"), "-exit", "-no_init", str(DESIGN / "report.tcl")], folder,
-                 folder / "report.log", environment)
+                      folder / "report.log", environment)
     drc = folder / "work" / "reports" / PLATFORM / "ctrl" / "base" / "5_route_drc.rpt"
     if not drc.is_file():
         raise BenchError(f"no DRC report {drc}")

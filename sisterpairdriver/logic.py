@@ -30,7 +30,7 @@ def run_bench(folder, top, source, figure):
     image = folder / f"{top}.vvp"
     print(f"logic: compiling {top}", file=sys.stderr)
     run_tool([tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image), str(RTL), str(source)],
-        folder, folder / f"{top}_compile.log", minutes=TOOL_MINUTES)
+             folder, folder / f"{top}_compile.log", minutes=TOOL_MINUTES)
     print(f"logic: running {top}", file=sys.stderr)
     output = run_tool([tool("vvp"), "-n", str(image)], folder, folder / f"{top}.log", minutes=TOOL_MINUTES)
 
