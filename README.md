@@ -85,7 +85,8 @@ bench). The last six rows are the project's own.
 | hv_stress | ≤ 3.0 | 2.148 | 1.741 | 2.398 | V | extracted core |
 | s11_high_slow_hot | ≤ -10 | – | -10.8 | – | dB | extracted core |
 
-Rows marked (miss) are in `signoff/pending` with their reasons. The stretch
+Rows marked (miss), the two stretch rows among them, are in `signoff/pending`
+with their reasons. The stretch
 rows gate nothing.
 
 The core's own configuration, `signoff/core.toml`, ended with `SIGNOFF PASS`
