@@ -33,9 +33,11 @@ while the gain falls by about 3 dB.
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
 commit dcf6aa8 with an empty HOME, which ended with exit 0 after about 31
-minutes on this machine. The next commit, 81dd75a, changes documents and the
-two table scripts' source labels only; its clean-clone `.ci/run` ended with
-exit 0 after about 23 minutes, with every row's values equal to these. The driver's rows are simulated on the merged
+minutes on this machine. Later commits change documents, the two table
+scripts' source labels, two comments and the pending list's stretch rows. A
+clean-clone `.ci/run` on 81dd75a ended with exit 0 after about 23 minutes,
+and one on cf2d03f with exit 0 after about 26 minutes, each with every row's
+values equal to these. The driver's rows are simulated on the merged
 extraction of the drawn core (`extracted core`), with the preamp, bias
 replica and op-amp from their schematics, the control decode from the routed
 netlist of kit cells that the OpenROAD flow writes, and every coil,
