@@ -1,6 +1,7 @@
 * Bench rig
 * Supply and ground through 1 nH, 0.1 ohm bond wires, RF in through 50 ohm
-* per side, 100 ohm differential load. Each deck adds its own RF source
+* per side, 100 ohm differential load (a zero source under each side, which
+* the two-port bench drives). Each deck adds its own RF source
 * (src_p, src_n) and its en and range_hi levels (en_drive, range_drive).
 
 * supply
@@ -24,7 +25,9 @@ crange range_hi 0 50f
 * RF ports
 rsp src_p rfin_p 50
 rsn src_n rfin_n 50
-rlp rfout_p 0 50
-rln rfout_n 0 50
+rlp rfout_p load_p 50
+rln rfout_n load_n 50
+vload_p load_p 0 dc 0
+vload_n load_n 0 dc 0
 
 xdut rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd_chip vss_chip sisterpairdriver

@@ -1,0 +1,85 @@
+two-port stability of the whole driver, both ranges
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/sisterpairdriver.sp
+.include $ROOT/benches/rig.sp
+ven en_drive 0 {vdd}
+vrange range_drive 0 {vdd}
+vsrc_p src_p 0 dc 0 ac 1 0
+vsrc_n src_n 0 dc 0 ac 1 180
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+let round = 0
+while round < 2
+
+  * drive the input, then the output, each with the other port terminated
+  alter vsrc_p acmag = 1
+  alter vsrc_n acmag = 1
+  alter vload_p acmag = 0
+  alter vload_n acmag = 0
+  ac dec 100 0.1g 20g
+  set in_plot = $curplot
+  alter vsrc_p acmag = 0
+  alter vsrc_n acmag = 0
+  alter vload_p acmag = 1
+  alter vload_n acmag = 1
+  alter vload_n acphase = 180
+  ac dec 100 0.1g 20g
+
+  * differential waves at 100 ohm
+  let v1a = {$in_plot}.v(rfin_p) - {$in_plot}.v(rfin_n)
+  let i1a = ({$in_plot}.v(src_p) - {$in_plot}.v(src_n) - v1a)/100
+  let v2a = {$in_plot}.v(rfout_p) - {$in_plot}.v(rfout_n)
+  let i2a = -v2a/100
+  let v1b = v(rfin_p) - v(rfin_n)
+  let i1b = -v1b/100
+  let v2b = v(rfout_p) - v(rfout_n)
+  let i2b = (v(load_p) - v(load_n) - v2b)/100
+  let s11 = (v1a - 100*i1a)/(v1a + 100*i1a)
+  let s21 = (v2a - 100*i2a)/(v1a + 100*i1a)
+  let s12 = (v1b - 100*i1b)/(v2b + 100*i2b)
+  let s22 = (v2b - 100*i2b)/(v2b + 100*i2b)
+
+  * Edwards-Sinsky factors, seen from the input and from the output
+  let delta = s11*s22 - s12*s21
+  let mu = (1 - mag(s11)^2)/(mag(s22 - delta*conj(s11)) + mag(s12*s21))
+  let mup = (1 - mag(s22)^2)/(mag(s11 - delta*conj(s22)) + mag(s12*s21))
+  let s22db = db(s22)
+  let freq = real(frequency)
+  if round = 0
+    meas ac mu_high min mu
+    meas ac mup_high min mup
+    meas ac s22_high_db max s22db
+  else
+    meas ac mu_low min mu
+    meas ac mup_low min mup
+    meas ac s22_low_db max s22db
+  end
+
+  * frequency of each smallest factor
+  let mu_ghz = freq[0]/1e9
+  let mup_ghz = freq[0]/1e9
+  let k = 0
+  while k < length(mu)
+    if mu[k] = vecmin(mu)
+      let mu_ghz = freq[k]/1e9
+    end
+    if mup[k] = vecmin(mup)
+      let mup_ghz = freq[k]/1e9
+    end
+    let k = k + 1
+  end
+  if round = 0
+    let mu_high_ghz = mu_ghz
+    let mup_high_ghz = mup_ghz
+    print mu_high_ghz mup_high_ghz
+  else
+    let mu_low_ghz = mu_ghz
+    let mup_low_ghz = mup_ghz
+    print mu_low_ghz mup_low_ghz
+  end
+  alter vrange dc = 0
+  let round = round + 1
+end
+.endc
+.end
