@@ -261,17 +261,24 @@ def compression(steps, name, knee):
 
     Gain expands before it compresses, so the 1 dB point is read where the gain
     has fallen 1 dB below its highest value in the sweep, not below the first step.
+    The dip is the deepest fall of the gain below its highest value so far, read
+    from the first step up to the peak.
     """
     gains = np.array([step.gain_db for step in steps])
     small = float(gains[0])
     peak_index = int(np.argmax(gains))
     peak = float(gains[peak_index])
     target = peak - 1.0
+
+    # Largest fall below the running highest gain before the peak
+    leading = gains[: peak_index + 1]
+    dip = float(np.max(np.maximum.accumulate(leading) - leading))
     figures = {
         f"op1db_{name}_dbm": None,
         f"gain_ss_{name}_db": small,
         f"gain_peak_{name}_db": peak,
         f"expansion_{name}_db": peak - small,
+        f"dip_{name}_db": dip,
         f"pin_1db_{name}_dbm": None,
         f"past_1db_{name}_db": None,
         f"pae_{name}_pct": None,

@@ -221,6 +221,31 @@ def test_peak_after_early_dip():
     assert figures["op1db_high_dbm"] == pytest.approx(-11 + 18)
 
 
+def test_gain_dip_before_peak():
+    # A 1.5 dB fall from the 17 dB bump before the 19 dB peak; the later fall is compression, not a dip
+    figures = compression(steps_from_gains([15, 17, 15.5, 18, 19, 17, 15]), "high", 0.3)
+    assert figures["dip_high_db"] == pytest.approx(1.5)
+
+
+def test_gain_dip_from_first_step():
+    # The gain falls 0.75 dB below its first step, then rises to its peak
+    figures = compression(steps_from_gains([16, 15.5, 15.25, 16.5, 18, 16, 14]), "low", 0.3)
+    assert figures["dip_low_db"] == pytest.approx(0.75)
+
+
+def test_gain_dip_deepest_of_two():
+    # Two dips of 0.5 and 1.25 dB, in both orders
+    first = compression(steps_from_gains([15, 14.5, 16, 14.75, 18, 16, 14]), "high", 0.3)
+    second = compression(steps_from_gains([15, 13.75, 16, 15.5, 18, 16, 14]), "high", 0.3)
+    assert first["dip_high_db"] == pytest.approx(1.25)
+    assert second["dip_high_db"] == pytest.approx(1.25)
+
+
+def test_no_gain_dip():
+    figures = compression(steps_from_gains([15, 16, 17, 18, 16, 14]), "high", 0.3)
+    assert figures["dip_high_db"] == 0
+
+
 def test_peak_before_late_bump():
     # The same gains in the other order: the point follows the peak, not the later bump
     figures = compression(steps_from_gains([15, 19, 17, 15.5, 17, 15]), "high", 0.3)
