@@ -371,7 +371,8 @@ proc cap_row {name w l m} {
         }
         rect metal6 [expr {$pitch_x / 2 - 2.0}] [expr {$pitch_y / 2}] [expr {$pitch_x / 2 + 2.0}] [expr {$height - $pitch_y / 2}]
     }
-    set ::block($name) [dict create width $width height $height count $count cw $cw cl $cl middle [expr {$pitch_y / 2}]]
+    set ::block($name) [dict create width $width height $height count $count cw $cw cl $cl \
+        middle [expr {$pitch_y / 2}] column [expr {$pitch_x / 2}]]
     return $name
 }
 
@@ -459,6 +460,35 @@ if {[dict get $cascode count] != [dict get $cascode_b count]} {
     error "pair sides differ in cascode units"
 }
 
+# Neutralisation capacitors: da to xb and db to xa, top plate on the drain
+lassign [lrange $pair_ports 2 5] port_da port_db port_xa port_xb
+set neutral_a {}
+set neutral_b {}
+foreach device $pair_devices {
+    if {[dict get $device model] ne "cap_cmim"} continue
+    set nets [dict get $device nets]
+    if {$nets eq [list $port_da $port_xb]} {
+        set neutral_a $device
+    } elseif {$nets eq [list $port_db $port_xa]} {
+        set neutral_b $device
+    } else {
+        error "pair capacitor [dict get $device name] on $nets is no neutralisation capacitor (top plate on the drain)"
+    }
+}
+if {($neutral_a eq "") != ($neutral_b eq "")} {
+    error "pair has a neutralisation capacitor on one side only"
+}
+if {$neutral_a ne ""} {
+    foreach key {w l} {
+        if {[um [dict get $neutral_a params $key]] != [um [dict get $neutral_b params $key]]} {
+            error "pair sides differ in neutralisation capacitor $key"
+        }
+    }
+    if {[dict get $neutral_a count] != [dict get $neutral_b count]} {
+        error "pair sides differ in neutralisation capacitor units"
+    }
+}
+
 set pullup [find_device $switch_devices sg13_lv_pmos 0 cg]
 set pulldown [find_device $switch_devices sg13_lv_nmos 0 cg]
 set gate_cap [find_device $switch_devices cap_cmim 0 cg]
@@ -530,6 +560,7 @@ device_block pullup_block $pullup 1
 device_block pulldown_block $pulldown 1
 set tie_source 0
 cap_block gate_cap_row $gate_cap
+if {$neutral_a ne ""} {cap_block neutral_row $neutral_a}
 set index 0
 foreach short $shorts {
     switch_chain switch_block_$index [dict get $short switches]
@@ -769,6 +800,71 @@ set cap_right [expr {$gate_cap_x + [value gate_cap_row width]}]
 set low_tab [expr {$low_x + 6.0}]
 rect metal5 [expr {$low_tab - 1.5}] [expr {$low_bus - 8.0}] [expr {$low_tab + 1.5}] [expr {$gate_cap_bottom + 1.0}]
 rect metal5 [expr {$low_x - 1.5}] [expr {$low_bus - 8.0}] [expr {$low_tab + 1.5}] [expr {$low_bus - 5.0}]
+
+# Neutralisation capacitors
+# Each lies on a cascode-node bus beside the centre with its bottom plate merged
+# into the bus: the one on the b half's node is fed from da, its mirror on the a
+# half's node from db. Each drain rises on TopMetal2 in the centre gap from the
+# end of its drain bus, and the two change halves on a band of TopMetal1 that
+# runs along the node buses' inner edge into the top plates.
+
+# Draw a shape and its mirror image in the other half; what is {rect layer} or {stack from to}
+proc mirrored {what x0 y0 x1 y1} {
+    global side
+    {*}$what $x0 $y0 $x1 $y1
+    {*}$what [expr {$side - $x1}] $y0 [expr {$side - $x0}] $y1
+}
+
+if {$neutral_a ne ""} {
+    set band0 -$margin
+    set band1 [expr {$band0 + 9.0}]
+    set band_mid [expr {($band0 + $band1) / 2.0}]
+    set cross_half 6.5
+    set cross_via 4.0
+    set riser 6.0
+
+    # Capacitors 3 um clear of the inverter and its rails, on both sides alike
+    set reach [expr {max($center - $pullup_x - [value pullup_block x0], $center - $high_x + 1.5,
+        $pulldown_x + [value pulldown_block x1] - $center, $low_tab + 1.5 - $center)}]
+    set neutral_x [expr {$center + $reach + 3.0}]
+    set neutral_y [expr {$band0 - 0.5}]
+    set neutral_top [expr {$neutral_y + [value neutral_row height]}]
+    if {$neutral_top > $gate_cap_bottom - 3.0} {
+        set neutral_x [expr {max($neutral_x, $gate_cap_x + [value gate_cap_row width] + 3.0)}]
+    }
+    if {$neutral_top > $side - $neutral_x - [value neutral_row width] - 10.0} {
+        error "neutralisation capacitors too large for the inside of the ring"
+    }
+    place neutral_row $neutral_x $neutral_y
+    place neutral_row [expr {$side - $neutral_x}] $neutral_y h
+
+    # Risers from the drain buses' inner ends, beside the crossover
+    set r1 [expr {$center - $cross_half}]
+    set r0 [expr {$r1 - $riser}]
+    mirrored {rect metal5} [expr {$hv_right - 1.0}] $hv_bottom $r1 [expr {$hv_bottom + $bus_height}]
+    mirrored {stack metal5 metal7} $r0 $hv_bottom $r1 [expr {$hv_bottom + 2.0 * $bus_height}]
+    mirrored {rect metal7} $r0 $hv_bottom $r1 $band1
+
+    # Band from the crossover into the first column of each capacitor's top plates
+    set column [expr {$side - $neutral_x - [value neutral_row column]}]
+    mirrored {rect metal6} [expr {$column - 2.0}] $band0 $r1 $band1
+    mirrored {rect metal6} [expr {$column - 2.0}] $band0 [expr {$column + 2.0}] \
+        [expr {$neutral_y + [value neutral_row middle] + 2.0}]
+
+    # Crossover on the centre line: da comes over in the band's upper half on
+    # TopMetal2 and goes on in TopMetal1 to the b half; db takes the same shapes
+    # turned half a turn about the band's centre, in its lower half
+    set upper [list \
+        metal7 $r1 [expr {$band_mid + 1.1}] [expr {$center + $cross_via}] $band1 \
+        metal6 [expr {$center - $cross_via}] [expr {$band_mid + 1.1}] [expr {$center + $cross_half}] $band1 \
+        via6 [expr {$center - $cross_via + 0.6}] [expr {$band_mid + 1.7}] [expr {$center + $cross_via - 0.6}] [expr {$band1 - 0.6}]]
+    foreach {layer x0 y0 x1 y1} $upper {
+        rect $layer $x0 $y0 $x1 $y1
+        rect $layer [expr {$side - $x0}] [expr {2.0 * $band_mid - $y0}] [expr {$side - $x1}] [expr {2.0 * $band_mid - $y1}]
+    }
+    puts "layout: neutralisation capacitor per side [value neutral_row count] x [value neutral_row cw] x\
+        [value neutral_row cl] um, [format %.2f [expr {$neutral_x - $center}]] um from the centre line"
+}
 
 # Resistor end: a metal1 pad beside the contact with a via stack on it
 proc pad {point low high} {
