@@ -816,3 +816,63 @@ model's compression lies about 1 dB above the transistors' (19.86 against
 before the switch drivers). The agree bench holds the difference with its
 own nine-step transient: 0.96 dB at tt, inside the 1 dB limit with little
 margin.
+
+Neutralisation capacitors in the drawn core
+-------------------------------------------
+
+The cascode couples each drain to its own cascode node with about 2.5 pF,
+mostly the kit device's interleaved strips. To cancel it, the pair's
+schematic now carries one cap_cmim from each drain to the antiphase cascode
+node: C5 from da to xb and C6 from db to xa, top plate on the drain, 31.6 um
+square. At the kit's 1.5 fF/um2 and 40 aF/um of edge that is 1.50 pF, a
+starting value; the value is not chosen yet (0.5 to 2.5 pF). To resize,
+change w and l of C5 in ``xschem/pp_pair.sch`` and the same on C6 (the script
+refuses sides that differ), then ``make netlists layout layout-extracted``.
+The script takes the size from the netlist and draws a MIM over 5625 um2
+(MIM.g) as equal squares in parallel, as it does for the switch capacitors.
+
+Where they sit: each capacitor lies on the inner edge of a cascode-node bus,
+its Metal5 bottom plate merged into the bus, its near edge 18.85 um from the
+pair's centre line and 3 um clear of the cascode-gate inverter and its rails;
+the two are mirror images. The one on xb is fed from da, the one on xa from
+db. Each drain rises on a 6 um TopMetal2 riser in the centre gap from the
+inner end of its drain bus (109 um), then runs in a 9 um TopMetal1 band along
+the node buses' inner edge into the other half's top plate. On the centre
+line da crosses in the band's upper half and db in its lower half, each from
+TopMetal2 to TopMetal1 through three TopVia2 cuts; the two crossings are the
+same shapes turned half a turn, so both wires have the same shapes on every
+layer. A capacitor taller than the room under the gate capacitor moves out
+beside it.
+
+The core keeps its outline, 1287.8 by 1287.8 um (1.66 mm2). It is clean in
+the kit's DRC deck and matches its schematic in LVS with 88 devices and 38
+ports (``signoff run signoff/core.toml``, SIGNOFF PASS, 7.5 minutes with two
+cores; the planted open cascode node is still caught by LVS, the patch
+applying 34 lines lower). Magic writes 12,832 devices and ``layout/extract``
+merges them into the 88 instances with no change. In the merged netlist each
+pair's drain-to-own-node coupling is 2516.0 fF (da to xa) and 2505.0 fF (db
+to xb), as before; the new wiring adds 4.15 fF from each drain to the
+antiphase node beside the 1.50 pF device, 4.3 fF between the drains, 18 fF
+from each drain and 9.5 fF from each node to ground. Drawn at 0.5 and 2.5 pF
+(18.2 and 40.8 um squares, scratch copies) the core keeps its outline, is
+clean in DRC and matches in LVS, and the added drain-to-antiphase-node wiring
+is 2.55 and 5.25 fF. The core's MIM area is now about 156,800 um2 (162,100
+um2 at 2.5 pF) against the kit's recommended 174,800 um2 per chip (MIM.gR),
+which signoff's DRC applies to the core: a capacitor of more than about 4.9
+pF would break it. At 80 um (9.6 pF, four 40 um squares per capacitor) the
+core drew, extracted and matched in LVS but failed MIM.gR.
+
+The driver's passives are not retuned to the capacitors, and no driver row
+has been run with them; "Cascode-node stress on the drawn core" records what
+1.0 and 1.5 pF from each drain to the antiphase node did, with a retune, in
+dev runs before they were drawn.
+
+``tests/faults/neutral_cap_own_node.patch`` plants the slip of joining the
+capacitors to their own side's node: each drain riser drops onto the band
+beneath it, so every pair's capacitors join da to xa and db to xb. No
+configuration lists it yet. With it, ``make layout`` draws the core, but
+``make layout-extracted`` stops at ``signoff extract``, whose match refuses
+the layout ("devices wired differently in the layout: cap_cmim on d1b x1b,
+..."), so ``layout/extract`` gets no netlist to merge: it needs the
+schematic's names for the inner nets (``xs1_sa``), which only a matched
+extraction carries.

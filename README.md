@@ -135,16 +135,20 @@ core's 531 s beside it.
 
 ![Core layout](doc/core_layout.png)
 
-The core (pairs, cross-connected drain capacitors, range switches and drain
-trims) is drawn by one Magic script, `layout/core.tcl`, from the sizes in the
-leaf netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the
+The core (pairs with their neutralisation capacitors, cross-connected drain
+capacitors, range switches and drain trims) is drawn by one Magic script,
+`layout/core.tcl`, from the sizes in the leaf netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the
 kit's DRC deck and matches its schematic in LVS. Its own configuration,
 `signoff/core.toml`, holds one row on the extracted core (the lowest drain
 current of the eight drains at the knee) and catches a planted layout fault.
 The driver's configuration simulates the core from this extraction, merged
-back to the schematic's 80 instances with every capacitance kept. The drawn
+back to the schematic's 88 instances with every capacitance kept. The drawn
 wiring couples each drain to its cascode node with 2.5 pF, mostly through the
 kit device's own strips, and the passives around the core are tuned with it.
+Each pair now also carries a capacitor from each drain to the antiphase
+cascode node, 1.50 pF for a start, drawn inside the core, which cancels part
+of that coupling; the passives are not retuned to it yet, and the driver's
+figures above are from the core before it.
 `signoff/pending` says what is left.
 
 ## Set-up and use
