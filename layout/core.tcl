@@ -461,23 +461,32 @@ if {[dict get $cascode count] != [dict get $cascode_b count]} {
 }
 
 # Neutralisation capacitors: da to xb and db to xa, top plate on the drain
+# The wiring follows the schematic, so a capacitor on its own side's node is
+# drawn as such and left to the simulation to judge.
 lassign [lrange $pair_ports 2 5] port_da port_db port_xa port_xb
 set neutral_a {}
 set neutral_b {}
+set neutral_nodes {}
 foreach device $pair_devices {
     if {[dict get $device model] ne "cap_cmim"} continue
     set nets [dict get $device nets]
-    if {$nets eq [list $port_da $port_xb]} {
+    if {$nets eq [list $port_da $port_xb] || $nets eq [list $port_da $port_xa]} {
         set neutral_a $device
-    } elseif {$nets eq [list $port_db $port_xa]} {
+    } elseif {$nets eq [list $port_db $port_xa] || $nets eq [list $port_db $port_xb]} {
         set neutral_b $device
     } else {
-        error "pair capacitor [dict get $device name] on $nets is no neutralisation capacitor (top plate on the drain)"
+        error "pair capacitor [dict get $device name] on $nets is no neutralisation capacitor (top plate on a drain)"
     }
+    lappend neutral_nodes [expr {[lindex $nets 1] in [list $port_xa $port_xb] &&
+        ([lindex $nets 0] eq $port_da) == ([lindex $nets 1] eq $port_xb) ? "antiphase" : "own"}]
 }
 if {($neutral_a eq "") != ($neutral_b eq "")} {
     error "pair has a neutralisation capacitor on one side only"
 }
+if {[llength [lsort -unique $neutral_nodes]] > 1} {
+    error "pair sides differ in the node their neutralisation capacitors reach"
+}
+set neutral_crossed [expr {[lindex $neutral_nodes 0] eq "antiphase"}]
 if {$neutral_a ne ""} {
     foreach key {w l} {
         if {[um [dict get $neutral_a params $key]] != [um [dict get $neutral_b params $key]]} {
@@ -854,13 +863,17 @@ if {$neutral_a ne ""} {
     # Crossover on the centre line: da comes over in the band's upper half on
     # TopMetal2 and goes on in TopMetal1 to the b half; db takes the same shapes
     # turned half a turn about the band's centre, in its lower half
-    set upper [list \
-        metal7 $r1 [expr {$band_mid + 1.1}] [expr {$center + $cross_via}] $band1 \
-        metal6 [expr {$center - $cross_via}] [expr {$band_mid + 1.1}] [expr {$center + $cross_half}] $band1 \
-        via6 [expr {$center - $cross_via + 0.6}] [expr {$band_mid + 1.7}] [expr {$center + $cross_via - 0.6}] [expr {$band1 - 0.6}]]
-    foreach {layer x0 y0 x1 y1} $upper {
-        rect $layer $x0 $y0 $x1 $y1
-        rect $layer [expr {$side - $x0}] [expr {2.0 * $band_mid - $y0}] [expr {$side - $x1}] [expr {2.0 * $band_mid - $y1}]
+    if {$neutral_crossed} {
+        set upper [list \
+            metal7 $r1 [expr {$band_mid + 1.1}] [expr {$center + $cross_via}] $band1 \
+            metal6 [expr {$center - $cross_via}] [expr {$band_mid + 1.1}] [expr {$center + $cross_half}] $band1 \
+            via6 [expr {$center - $cross_via + 0.6}] [expr {$band_mid + 1.7}] [expr {$center + $cross_via - 0.6}] [expr {$band1 - 0.6}]]
+        foreach {layer x0 y0 x1 y1} $upper {
+            rect $layer $x0 $y0 $x1 $y1
+            rect $layer [expr {$side - $x0}] [expr {2.0 * $band_mid - $y0}] [expr {$side - $x1}] [expr {2.0 * $band_mid - $y1}]
+        }
+    } else {
+        mirrored {stack metal6 metal7} $r0 $band0 $r1 $band1
     }
     puts "layout: neutralisation capacitor per side [value neutral_row count] x [value neutral_row cw] x\
         [value neutral_row cl] um, [format %.2f [expr {$neutral_x - $center}]] um from the centre line"

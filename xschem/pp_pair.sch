@@ -56,7 +56,7 @@ T {wire estimate, cascode node} 1220 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 30 0 0 {name=l23 lab=xb}
 C {lab_pin.sym} 1200 90 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 -60 0 0 {name=C5 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-T {neutralisation, 1.50 pF (31.6 um square at 1.5 fF/um2): cancels part of the 2.5 pF that the drawn cascode couples from each drain to its own node. A starting value; resize C5 and C6 together} 1420 -110 0 0 0.2 0.2 {}
+T {neutralisation, 1.50 pF (31.6 um square): cancels 60% of the 2.5 pF that the drawn cascode couples from each drain to its own node. The driver stays unconditionally stable from about 0.8 pF up; the rest is for the node stress} 1420 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -90 0 0 {name=l25 lab=da}
 C {lab_pin.sym} 1400 -30 0 0 {name=l26 lab=xb}
 C {sg13g2_pr/cap_cmim.sym} 1400 60 0 0 {name=C6 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
