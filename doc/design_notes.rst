@@ -820,59 +820,85 @@ margin.
 Neutralisation capacitors in the drawn core
 -------------------------------------------
 
-The cascode couples each drain to its own cascode node with about 2.5 pF,
-mostly the kit device's interleaved strips. To cancel it, the pair's
-schematic now carries one cap_cmim from each drain to the antiphase cascode
-node: C5 from da to xb and C6 from db to xa, top plate on the drain, 31.6 um
-square. At the kit's 1.5 fF/um2 and 40 aF/um of edge that is 1.50 pF, a
-starting value; the value is not chosen yet (0.5 to 2.5 pF). To resize,
-change w and l of C5 in ``xschem/pp_pair.sch`` and the same on C6 (the script
-refuses sides that differ), then ``make netlists layout layout-extracted``.
-The script takes the size from the netlist and draws a MIM over 5625 um2
-(MIM.g) as equal squares in parallel, as it does for the switch capacitors.
+Each pair carries a cap_cmim from each drain to the antiphase cascode node
+(C5 from da to xb and C6 from db to xa in ``xschem/pp_pair.sch``, top plate on
+the drain, 31.6 um square, 1.50 pF at typical). The core script takes their
+size from the netlist, so a resize needs only the schematic and
+``make netlists layout layout-extracted``. A capacitor over 5625 um2 (MIM.g)
+is drawn as equal squares in parallel.
 
-Where they sit: each capacitor lies on the inner edge of a cascode-node bus,
-its Metal5 bottom plate merged into the bus, its near edge 18.85 um from the
-pair's centre line and 3 um clear of the cascode-gate inverter and its rails;
-the two are mirror images. The one on xb is fed from da, the one on xa from
-db. Each drain rises on a 6 um TopMetal2 riser in the centre gap from the
-inner end of its drain bus (109 um), then runs in a 9 um TopMetal1 band along
-the node buses' inner edge into the other half's top plate. On the centre
-line da crosses in the band's upper half and db in its lower half, each from
-TopMetal2 to TopMetal1 through three TopVia2 cuts; the two crossings are the
-same shapes turned half a turn, so both wires have the same shapes on every
-layer. A capacitor taller than the room under the gate capacitor moves out
-beside it.
+Each capacitor lies on the inner edge of a cascode-node bus with its Metal5
+bottom plate merged into the bus, and the two are mirror images about the
+pair's centre line. Each drain rises on TopMetal2 in the centre gap and runs
+on a TopMetal1 band into the other half's top plate. On the centre line da
+crosses in the band's upper half and db in its lower half, with the same
+shapes turned half a turn, so both wires are alike on every layer. The script
+draws the wiring that the schematic gives: a capacitor wired to its own side's
+node in the schematic is drawn without the crossover, LVS then matches, and
+only the simulation can find the slip (the stability row's planted fault).
 
-The core keeps its outline, 1287.8 by 1287.8 um (1.66 mm2). It is clean in
-the kit's DRC deck and matches its schematic in LVS with 88 devices and 38
-ports (``signoff run signoff/core.toml``, SIGNOFF PASS, 7.5 minutes with two
-cores; the planted open cascode node is still caught by LVS, the patch
-applying 34 lines lower). Magic writes 12,832 devices and ``layout/extract``
-merges them into the 88 instances with no change. In the merged netlist each
-pair's drain-to-own-node coupling is 2516.0 fF (da to xa) and 2505.0 fF (db
-to xb), as before; the new wiring adds 4.15 fF from each drain to the
-antiphase node beside the 1.50 pF device, 4.3 fF between the drains, 18 fF
-from each drain and 9.5 fF from each node to ground. Drawn at 0.5 and 2.5 pF
-(18.2 and 40.8 um squares, scratch copies) the core keeps its outline, is
-clean in DRC and matches in LVS, and the added drain-to-antiphase-node wiring
-is 2.55 and 5.25 fF. The core's MIM area is now about 156,800 um2 (162,100
-um2 at 2.5 pF) against the kit's recommended 174,800 um2 per chip (MIM.gR),
-which signoff's DRC applies to the core: a capacitor of more than about 4.9
-pF would break it. At 80 um (9.6 pF, four 40 um squares per capacitor) the
-core drew, extracted and matched in LVS but failed MIM.gR.
+The core keeps its outline (1287.8 by 1287.8 um), is clean in DRC and matches
+in LVS with 88 devices. Magic writes 12,832 devices and ``layout/extract``
+merges them into the 88 instances. In the merged netlist the drain-to-own-node
+coupling is still 2516 fF (da to xa) and 2505 fF (db to xb). The new wiring
+adds 4.15 fF from each drain to the antiphase node, 4.3 fF between the drains,
+18 fF from each drain and 9.5 fF from each node to ground. Drawn at 0.5 and
+2.5 pF in scratch copies, the core kept its outline and passed DRC and LVS.
+The core's MIM area is about 156,800 um2 against the kit's recommended
+174,800 um2 per chip (MIM.gR), which the DRC deck applies to the core, so a
+capacitor over about 4.9 pF would break it.
 
-The driver's passives are not retuned to the capacitors, and no driver row
-has been run with them; "Cascode-node stress on the drawn core" records what
-1.0 and 1.5 pF from each drain to the antiphase node did, with a retune, in
-dev runs before they were drawn.
+The driver only conditionally stable
+------------------------------------
 
-``tests/faults/neutral_cap_own_node.patch`` plants the slip of joining the
-capacitors to their own side's node: each drain riser drops onto the band
-beneath it, so every pair's capacitors join da to xa and db to xb. No
-configuration lists it yet. With it, ``make layout`` draws the core, but
-``make layout-extracted`` stops at ``signoff extract``, whose match refuses
-the layout ("devices wired differently in the layout: cap_cmim on d1b x1b,
-..."), so ``layout/extract`` gets no netlist to merge: it needs the
-schematic's names for the inner nets (``xs1_sa``), which only a matched
-extraction carries.
+The preamp's feedback loop was shown stable, but the whole driver as a
+two-port was not. The mu bench (``benches/mu.sp``) drives the input and then
+the output, each with the other port terminated in 100 ohm differential,
+builds the differential S-parameters from 0.1 to 20 GHz and prints the
+smallest Edwards-Sinsky factors mu and mu' of each range with their
+frequencies. On the landed extracted core it read mu 0.667 (tt), 0.651
+(slow_cold) and 0.677 (fast_hot) in the high range near 2.40 to 2.46 GHz,
+with S22 up to +1.08 dB, and 1.01 in the low range (``signoff sim`` mu, the
+same figures as the design review's own two-port runs).
+
+Cause: the drawn 2.5 pF from each drain to its own cascode node feeds the
+resonant node, and the node regenerates through the cascode. The review's runs
+traced it there and showed that neutralisation keeps the node's resonance.
+
+Fix: the drain-to-antiphase-node capacitors above, with the node coils and
+sections retuned. A dev sweep with ideal capacitors outside the core and the
+sections left at 0.9 nH shows where mu crosses 1 (smallest mu of the high
+range over the whole sweep, gain at 2.45 GHz, high and low range):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Per side, node coil
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0.75 pF, 0.5 nH
+     - 0.881, 16.1 / 9.9 dB
+     - 0.919, 17.7 / 11.1 dB
+     - 0.848, 14.2 / 8.5 dB
+   * - 0.75 pF, 0.6 nH
+     - 0.994, 16.3 / 10.7 dB
+     - 0.986, 16.7 / 11.2 dB
+     - 0.986, 15.6 / 10.0 dB
+   * - 1.0 pF, 0.5 nH
+     - 1.011, 15.8 / 9.3 dB
+     - 1.010, 16.9 / 10.2 dB
+     - 1.013, 14.4 / 8.3 dB
+   * - 1.5 pF, 0.5 nH
+     - 1.011, 14.2 / 7.5 dB
+     - 1.010, 14.8 / 8.2 dB
+     - 1.013, 13.4 / 6.8 dB
+
+From 1.0 pF up the smallest mu lies at 20 GHz, where the output network alone
+sets it (about 1/|S22|), and mu stays above 1.11 from 1 to 6 GHz. The
+neutralisation therefore needs about 0.8 pF, and 1.5 pF keeps nearly twice
+that. The larger value was chosen for the cascode node's stress: in
+stepped-power dev runs at fast_hot with 0.5 nH node coils and 0.9 nH sections,
+the largest LV voltage was 2.24 V with 1.0 pF and 1.94 V with 1.25 pF, and at
+slow_cold 1.0 pF gave 13.1 dBm and 10.4% PAE with the preamp 3.1 dB
+compressed, a drive shortfall that a smaller capacitor does not cure.
