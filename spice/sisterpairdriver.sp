@@ -16,7 +16,7 @@
 
 * preamp and its centre-tapped load
 xpre rfin_p rfin_n pre_p pre_n ipre vdd vss preamp
-xload pre_p pre_n vdd coil_ct l=3n
+xload pre_p pre_n vdd coil_ct l=2n $ tunes the 320-unit cascode drains with the gate network
 
 * gate network
 xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b vss gate_net

@@ -14,37 +14,37 @@ C {devices/iopin.sym} -760 -400 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -760 -360 0 0 {name=p7 lab=vss}
 T {out_p, out_n: cascode drains; the centre-tapped coil to vdd is placed outside} -800 -300 0 0 0.2 0.2 {}
 T {vb: 100 uA in from the bias mirror; none, and the pair is off} -800 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=480u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=800u ng=400 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {8 mA; wide, for the 0.2 V cascode node at slow_cold and a gate bias low enough to keep overdriven Vgs under 1.6 V} 130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=0.45u w=20u ng=2 m=160 model=sg13_hv_nmos spiceprefix=X}
+T {8 mA; wide, so that it stays out of triode on the current peaks with its drain near 0.2 V at slow_cold} 130 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M5 l=0.45u w=20u ng=2 m=320 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {160 units: carries the peak current at slow_cold without pulling the cascode node into the common-source device's triode region, rgo/160 = 0.2 ohm} 130 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2 l=0.13u w=480u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {320 units: the gate sits at vdd, so its overdrive on the current peaks sets the common-source device's headroom and the preamp's saturated swing at slow_cold} 130 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2 l=0.13u w=800u ng=400 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l10 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {8 mA; wide, for the 0.2 V cascode node at slow_cold and a gate bias low enough to keep overdriven Vgs under 1.6 V} 830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -200 0 0 {name=M6 l=0.45u w=20u ng=2 m=160 model=sg13_hv_nmos spiceprefix=X}
+T {8 mA; wide, so that it stays out of triode on the current peaks with its drain near 0.2 V at slow_cold} 830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -200 0 0 {name=M6 l=0.45u w=20u ng=2 m=320 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l13 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l15 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {160 units: carries the peak current at slow_cold without pulling the cascode node into the common-source device's triode region, rgo/160 = 0.2 ohm} 830 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {320 units: the gate sits at vdd, so its overdrive on the current peaks sets the common-source device's headroom and the preamp's saturated swing at slow_cold} 830 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l17 sig_type=std_logic lab=cb}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l18 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {1/80 of M1: 100 uA sets 8 mA per side, within the low-range quiescent budget} 1530 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=M7 l=0.45u w=20u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=M7 l=0.45u w=20u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l21 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l23 sig_type=std_logic lab=cb}
