@@ -27,6 +27,19 @@ xr12 vg j12 vss rsil w=1u l=284u b=0 m=1
 xr23 vg j23 vss rsil w=1u l=284u b=0 m=1
 xr34 vg j34 vss rsil w=1u l=284u b=0 m=1
 
+* junction snubbers
+* The junctions are ac grounds for the differential drive only. In common mode
+* the gates ring with the preamp load near 1.9 GHz, so each junction is damped
+* to vss through 20 ohm and 7 pF, which the differential drive never sees.
+xrs41 j41 s41 vss rsil w=5u l=13u b=0 m=1 $ 20 ohm
+xcs41 s41 vss cap_cmim w=68u l=68u m=1 $ 7 pF, under MIM.g's 5625 um2
+xrs12 j12 s12 vss rsil w=5u l=13u b=0 m=1
+xcs12 s12 vss cap_cmim w=68u l=68u m=1
+xrs23 j23 s23 vss rsil w=5u l=13u b=0 m=1
+xcs23 s23 vss cap_cmim w=68u l=68u m=1
+xrs34 j34 s34 vss rsil w=5u l=13u b=0 m=1
+xcs34 s34 vss cap_cmim w=68u l=68u m=1
+
 * wire estimates
 cw1a g1a vss 20f $ gate net wiring, until extraction
 cw1b g1b vss 20f
