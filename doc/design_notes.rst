@@ -646,9 +646,10 @@ A drain-to-antiphase-node capacitor as large as the coupling cancels it in the
 differential mode, but it also loads each drain, so the sections must shrink
 and the pairs carry more current, and PAE at slow_cold, a row of the
 specification, falls below 15%. With the full 2.5 pF the gain at tt is at best
-14.4 dB. The design keeps no compensation. What remains is a device change,
-such as a common-source device that takes the gate-drain voltage, which waits
-until the whole specification is built.
+14.4 dB. This round kept no compensation. The third revision neutralises
+the coupling after all, for stability, and finds the drive that pays for it
+("The driver only conditionally stable" and "Gate drive for the neutralised
+core", below).
 
 At slow_cold the range step on the extracted core is 4.36 dB (CI run on
 commit 1015af0), against 3.29 dB on the schematic, still short of 4.5 dB for
@@ -902,3 +903,134 @@ stepped-power dev runs at fast_hot with 0.5 nH node coils and 0.9 nH sections,
 the largest LV voltage was 2.24 V with 1.0 pF and 1.94 V with 1.25 pF, and at
 slow_cold 1.0 pF gave 13.1 dBm and 10.4% PAE with the preamp 3.1 dB
 compressed, a drive shortfall that a smaller capacitor does not cure.
+
+Gate drive for the neutralised core
+-----------------------------------
+
+With 1.5 pF of neutralisation per side (ideal capacitors above the core, a
+trial until the drawn core carried them), 0.55 nH node coils and 0.75 nH
+sections, the high range compressed at slow_cold at 14.11 dBm with 12.8% PAE,
+and the preamp was 2.3 dB compressed at that point (pstep dev run, extracted
+core). The node coils are the cost: they resonate a node that now holds the
+neutralising capacitance as well, and at 0.55 nH their Q = 10 loss takes the
+output network's efficiency from 0.73 to about 0.56.
+
+The gate network was not the limit. Per side the preamp drives four 2.46 pF
+gates, and an ac probe at tt puts 72% of its output power into the gate coils
+and the rest into its own coil, so it works into about 60 ohm per side. A
+lossless step-up by n divides the gates' 81 ohm by n squared at the preamp.
+For a given preamp current the gate voltage therefore falls (3.7 dB less for a
+3 dB step-up, with 0.55 pF coupling and 1.54 nH gate coils), and the best
+network, a slight step-down, gives only 0.9 dB more than the present one. The
+gate network is unchanged.
+
+Nor was the preamp's current. At slow_cold its common-source drain idles at
+0.2 V under the vdd-gated cascode and falls to 0.03 V on the current peaks, so
+the gate swing saturated near 0.52 V whether the preamp ran 8 or 11 mA a side
+(14.20 dBm and 12.8% with 11 mA). The cascode's overdrive on the peaks sets
+that headroom. The preamp now has 320 cascode units over an 800 um pair with a
+2 nH load, at the same 8 mA a side (the mirrors stay at 1/80). In dev runs
+with the trial capacitors the saturated gate swing at slow_cold rose from
+0.52 to 0.76 V in the high range (+3.3 dB) and from 0.50 to 0.76 V in the low
+range (+3.6 dB), PAE at slow_cold from 12.8 to 15.6%, and the preamp's own
+compression at the 1 dB point fell from 2.3 to 0.75 dB. The steps on the way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamp (pstep dev run at slow_cold, trial capacitors)
+     - op1db_high (dBm)
+     - PAE (%)
+     - Preamp compression (dB)
+   * - 480 um pair, 160 cascode units, 3 nH load
+     - 14.11
+     - 12.76
+     - 2.29
+   * - the same at 11 mA a side
+     - 14.20
+     - 12.80
+     - 2.53
+   * - 720 um pair
+     - 14.57
+     - 13.60
+     - 2.12
+   * - 960 um pair
+     - 14.78
+     - 14.00
+     - 2.07
+   * - 720 um pair, 240 units, 2.5 nH load
+     - 15.43
+     - 15.02
+     - 1.12
+   * - 800 um pair, 320 units, 2 nH load (kept)
+     - 15.81
+     - 15.63
+     - 0.75
+
+Preamp common mode with the wider cascode
+-----------------------------------------
+
+The wider cascode lowered the preamp's common-mode loop margin with a floating
+source to 40.8 degrees at fast_hot and 44.1 at slow_cold (prestab, row at
+least 45), in the low range near 1.95 GHz, where the load resonates with the
+gates in common mode.
+
+A first fix, 10 ohm rsil between the load coil's centre tap and vdd, gave
+93.8 degrees, but the pair's even-order current returns through that tap. On
+the top steps its second-harmonic drop collapsed the input match, and at
+fast_hot op1db_high fell to 15.5 dBm and PAE to 11.9% (pstep dev run). It was
+taken out.
+
+Fix: each gate junction is damped to vss through 20 ohm of rsil and 7 pF of
+cap_cmim. The junctions are ac grounds for the differential drive, so the
+snubbers carry only common-mode current. With them prestab reads 180 degrees
+at tt (the loop gain stays under 0 dB), 121.6 at slow_cold and 103.7 at
+fast_hot, the match and gain are unchanged, and the bias loop's margin rose
+from 63.8 to 66.8 degrees at fast_hot (signoff sim prestab and loop).
+
+Match at slow devices and 85 C
+------------------------------
+
+The high range's match at slow_cold's devices and passives at 85 C, a row of
+the project's own, fell from -10.80 dB to -8.66 dB with the wider cascode's
+drain capacitance (ac, extracted core). Attempts in ac dev runs with the trial
+capacitors, each giving
+the match at that crossing, the match at fast_hot in both ranges, and the
+gain at fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow and hot, high / low (dB)
+     - fast_hot, high / low (dB)
+     - gain_min at fast_hot (dB)
+   * - none (115 ohm feedback, 2 nH load, 2.05 nH gate coils)
+     - -8.56 / -10.80
+     - -11.75 / -11.30
+     - 13.96
+   * - feedback rsil 30 um
+     - -9.28 / -11.69
+     - -11.35 / -11.15
+     - 13.58
+   * - feedback 30 um, 1.9 nH load
+     - -11.00 / -10.98
+     - -10.29 / -10.19
+     - 12.98
+   * - feedback 31 um, 1.9 nH load
+     - -10.54 / -10.80
+     - -10.42 / -10.24
+     - 13.17
+   * - feedback 29 um, 2.0 nH gate coils
+     - -11.11 / -11.27
+     - -10.31 / -10.27
+     - 12.93
+   * - 640 um pair, feedback 27 um
+     - -10.65 / -14.23
+     - -11.88 / -12.31
+     - 12.64
+
+No setting holds the crossing's match, the match at fast_hot and the gain at
+fast_hot together. Every change that mends the crossing takes the gain at
+fast_hot, a row of the specification, to within 0.2 dB of 13 dB or under it.
+The row stays pending with its figure.
