@@ -10,10 +10,10 @@ DECK = ROOT / "benches" / "mismatch.sp"
 PAIRS = (1, 2, 3, 4)
 
 # Per-drain load of the high range
-# The lowest over the corners that the ac bench prints on the extracted core
-# (29.5 to 30.8 ohm), so the figure errs high; the model's own block run
-# replaces it.
-LOAD_OHMS = 29.0
+# The lowest over the corners that the ac bench prints on the neutralised
+# extracted core (21.6 to 22.1 ohm), so the figure errs high; the model's own
+# block run replaces it.
+LOAD_OHMS = 21.6
 
 
 def pair_imbalances(figures):
