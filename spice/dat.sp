@@ -1,6 +1,6 @@
 * Distributed active transformer
 .subckt dat d1a d1b d2a d2b d3a d3b d4a d4b vdd out_p out_n
-+ lp=0.75n ls=0.75n k=0.6 $ tunes the neutralised core's drains to within 15 degrees of real, about 22 ohm each
++ lp=0.735n ls=0.735n k=0.6 $ about 22 ohm per drain, within 9 degrees of real in the high range at every corner
 * Each primary half couples to its segment with k/sqrt(2), so that the whole
 * primary couples with k. The series resistors give Q = 10 at 2.4 GHz.
 .param kh={k/sqrt(2)} rq={2*3.14159265*2.4e9/10}
