@@ -51,7 +51,7 @@ let yg_im = imag(ig)/0.5
 wrdata model_stack_ac.txt gm_re gm_im yg_re yg_im
 
 * drain current of device 1a over gate and drain voltage
-dc vdrn 0 2.8 0.05 vgt -1.8 2.6 0.025
+dc vdrn 0 2.8 0.05 vgt -2.4 2.6 0.025
 let idev = i(vd1a)
 let vgate = v(g)
 wrdata model_stack_iv.txt vgate idev

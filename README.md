@@ -5,7 +5,9 @@ access-point chip, in IHP SG13G2. It is a distributed active transformer
 power amplifier: a cascoded resistive-feedback preamp drives four cascoded
 push-pull pairs through a cross-connected gate network, and the pairs drive
 four 1:1 primaries around one series secondary into a 100 Ω differential
-load. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
+load. Each pair's drains are neutralised against the drawn coupling to
+their cascode nodes, so the driver is unconditionally stable in both
+ranges. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
 voltage from a bench reference current. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off, shorts their primaries and closes a
 drain trim on every pair, which moves compression down by 4.4 to 6.0 dB
@@ -137,19 +139,18 @@ core's 531 s beside it.
 
 The core (pairs with their neutralisation capacitors, cross-connected drain
 capacitors, range switches and drain trims) is drawn by one Magic script,
-`layout/core.tcl`, from the sizes in the leaf netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the
-kit's DRC deck and matches its schematic in LVS. Its own configuration,
+`layout/core.tcl`, from the sizes and the capacitors' wiring in the leaf
+netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the kit's
+DRC deck and matches its schematic in LVS. Its own configuration,
 `signoff/core.toml`, holds one row on the extracted core (the lowest drain
 current of the eight drains at the knee) and catches a planted layout fault.
 The driver's configuration simulates the core from this extraction, merged
 back to the schematic's 88 instances with every capacitance kept. The drawn
-wiring couples each drain to its cascode node with 2.5 pF, mostly through the
-kit device's own strips, and the passives around the core are tuned with it.
-Each pair now also carries a capacitor from each drain to the antiphase
-cascode node, 1.50 pF for a start, drawn inside the core, which cancels part
-of that coupling; the passives are not retuned to it yet, and the driver's
-figures above are from the core before it.
-`signoff/pending` says what is left.
+cascode couples each drain to its own cascode node with 2.5 pF, mostly
+through the kit device's strips. A 1.5 pF capacitor from each drain to the
+antiphase cascode node, drawn inside each pair, cancels 60% of it, which
+keeps the whole driver unconditionally stable. `signoff/pending` says what
+is left.
 
 ## Set-up and use
 
@@ -212,9 +213,10 @@ two devices, so the ground connection of the corners must be short: with
 | Bench | Kind | What it prints |
 |---|---|---|
 | ac | deck | gain and input match in both ranges, low-range gain, drain-load angle and network efficiency per range |
-| pstep | deck and `python -m sisterpairdriver.pstep` | compression 1 dB below the peak gain, range step, PAE, expansion, drain swing and its ratio, supply ripple, corner currents, the largest voltage of every watched device; it probes the range switches' inner nodes by the extraction's flat names (`xs1_sa`), so it runs on the extracted core and not with `--schematic` |
+| pstep | deck and `python -m sisterpairdriver.pstep` | compression 1 dB below the peak gain, range step, PAE, expansion, the gain's dip before its peak, drain swing and its ratio, supply ripple, corner currents, the largest voltage of every watched device; it probes the range switches' inner nodes by the extraction's flat names (`xs1_sa`), so it runs on the extracted core and not with `--schematic` |
 | startup | deck | settling after enable, quiescent current, core current against the replica |
 | loop | deck | bias loop phase margin in both ranges |
+| mu | deck | the whole driver as a two-port (100 Ω differential at both ports, 0.1 to 20 GHz): smallest Edwards-Sinsky mu and mu' of each range and their frequencies, largest S22 |
 | prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback, differential and common mode, source centre grounded and floating |
 | func | deck | gain of the whole driver enabled through its pins |
 | hd2 | command, `python -m sisterpairdriver.hd2` | pair imbalance of the extracted core from the mismatch bench at 20 fixed seeds, with each gate's drive through the gate network read on a second core; second harmonic from the model |
