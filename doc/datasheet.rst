@@ -17,7 +17,7 @@ voltage of the pairs from a 100 µA reference current. In the high range all
 four pairs run. In the low range pairs 2 and 4 are off and their primaries
 are shorted, and a drain trim closes on every pair. The low range's
 compression point then sits lower by the range step in the results tables,
-while the small-signal gain falls by about 3 dB.
+while the small-signal gain falls by 4 to 5 dB.
 
 .. code-block:: text
 
@@ -206,6 +206,30 @@ row without figures was not measured in that run.
    testbench on the extracted core, and dashed lines are the model's gain.
    The dotted lines are the specification's limits.
 
+Stability
+---------
+
+The driver is unconditionally stable in both ranges at every corner. The
+``mu`` testbench drives the input and then the output, each with the other
+port terminated in 100 Ω differential, and prints the smallest
+Edwards-Sinsky factors mu and mu' from 0.1 to 20 GHz (rows
+``stability_high`` and ``stability_low``, at least 1). The smallest mu,
+1.013 over the corners, lies at 20 GHz, where the output network alone sets
+it. Inside 1 to 6 GHz mu stays above 1.1.
+
+The drawn cascode couples each drain to its own cascode node with 2.5 pF.
+A 1.5 pF capacitor from each drain to the antiphase cascode node, drawn in
+every pair, cancels 60% of it. Without it the high range's mu is 0.65 to
+0.68 near 2.4 GHz and S22 rises above 0 dB. mu crosses 1 between 0.75 and
+1.0 pF, so the drawn value (1.35 pF at the capacitor's low corner) keeps a
+margin of at least a third. At the four crossings mu stays between 1.013 and
+1.017.
+
+The preamp's feedback loop is shown separately (``preamp_stability``) in
+differential and common mode, with the source's centre grounded and
+floating. A 20 Ω, 7 pF snubber at each gate junction damps the common-mode
+resonance of the preamp's load with the gates.
+
 Model
 -----
 
@@ -225,13 +249,13 @@ compression point is read 1 dB below the peak gain of a full power sweep,
 the rule that the stepped-power testbench uses.
 
 Its figures per range and corner are in the last table of the results. At
-``tt`` the model's high-range compression is 19.86 dBm against 18.89 dBm on
+``tt`` the model's high-range compression is 19.77 dBm against 19.71 dBm on
 the extracted core, and the ``agree`` testbench, which steps the
 transistors' input power nine times from -12 to +4 dBm in the high range,
-holds the difference under 1 dB (``model_agreement``, 0.963 dB). The model
+holds the difference under 1 dB (``model_agreement``, 0.054 dB). The model
 is not held at the other corners: at ``slow_cold`` it places the high
-range's compression 3.4 dB above the transistors', and at every corner it
-shows 1.3 to 3.4 dB more gain expansion than the transistors in either
+range's compression 2.7 dB above the transistors', and at every corner it
+shows 2.0 to 3.7 dB more gain expansion than the transistors in either
 range. Use it for
 trends and for the band, not for the compression point away from ``tt``.
 The output IP3 (``oip3``, a stretch row) is the model's, from two tones
@@ -263,16 +287,15 @@ layout is not checked against its netlist.
 Crossings of the corners
 ------------------------
 
-The short testbenches (ac, loop, startup, stack and prestab) were run once
-outside CI, on the extracted core of commit 1015af0, at four crossings that
+The short testbenches (ac, mu, loop, startup, stack and prestab) were run
+once outside CI, on the design of the results tables, at four crossings that
 the specification's ranges allow. They are slow devices at 1.08 V and 85 °C
 (``slow_hot``), fast devices at 1.08 V and 85 °C (``fast_hot_low``), slow
 devices with best-case passives at 1.08 V and −20 °C (``slow_bcs``), and fast
-devices with worst-case passives at 1.32 V and 85 °C (``fast_wcs``). Every
-row that these testbenches print holds there. The stepped-power testbench
-was not run at the crossings.
+devices with worst-case passives at 1.32 V and 85 °C (``fast_wcs``). The
+stepped-power testbench was not run at the crossings.
 
-.. list-table:: Crossings, extracted core, commit 1015af0 (one run outside CI)
+.. list-table:: Crossings, extracted core, design of commit dd1968f (one run outside CI)
    :header-rows: 1
 
    * - Figure
@@ -281,49 +304,56 @@ was not run at the crossings.
      - ``slow_bcs``
      - ``fast_wcs``
    * - Gain, lowest and highest in band (dB)
-     - 13.99, 15.21
-     - 13.77, 14.42
-     - 14.12, 15.02
-     - 16.28, 16.97
+     - 14.58, 15.29
+     - 13.25, 15.28
+     - 14.61, 15.83
+     - 15.54, 16.84
    * - Input return loss, high and low range (dB)
-     - −10.80, −13.01
-     - −16.06, −12.88
-     - −13.47, −11.68
-     - −12.79, −12.62
+     - −8.73, −10.66
+     - −12.39, −12.46
+     - −11.81, −11.75
+     - −11.70, −11.86
    * - Low-range gain at 2.45 GHz (dB)
-     - 11.27
-     - 11.22
-     - 12.47
-     - 13.37
+     - 9.66
+     - 9.85
+     - 11.19
+     - 11.55
+   * - Smallest mu, high and low range
+     - 1.014, 1.014
+     - 1.017, 1.017
+     - 1.017, 1.017
+     - 1.013, 1.014
    * - Bias loop phase margin, high and low range (deg)
-     - 72.8, 72.1
-     - 64.0, 63.3
-     - 65.0, 64.3
-     - 75.7, 75.0
+     - 76.0, 75.4
+     - 66.7, 66.0
+     - 67.5, 66.9
+     - 78.9, 78.3
    * - Preamp loop margin, worst case (deg)
-     - 50.9
-     - 50.8
-     - 58.3
-     - 47.4
+     - 180
+     - 180
+     - 90.3
+     - 180
    * - Settling after enable (µs)
      - 0.76
-     - 0.62
-     - 0.88
-     - 0.52
+     - 0.69
+     - 0.98
+     - 0.60
    * - Quiescent current, high and low range (mA)
-     - 42.1, 29.6
-     - 43.2, 30.4
-     - 41.7, 29.6
-     - 44.5, 31.7
+     - 42.2, 29.7
+     - 43.4, 30.6
+     - 41.8, 29.6
+     - 45.6, 32.8
    * - Stack current at a 0.3 V drain and a 1.1 V gate (mA)
      - 131.4
      - 209.4
      - 141.5
      - 298.2
 
-The thinnest margin is the high range's match at ``slow_hot``. It is kept as
-a row of the project's own (``s11_high_slow_hot``), simulated in every
-sign-off run at the ``slow_cold`` corner raised to 85 °C.
+The high range's match at ``slow_hot`` misses −10 dB. It is a row of the
+project's own (``s11_high_slow_hot``), simulated in every sign-off run at the
+``slow_cold`` corner raised to 85 °C, and stands on the pending list. The
+low range's quiescent current at ``fast_wcs`` is 32.8 mA, over the 32 mA
+that the specification holds at typical only.
 
 Mismatch run
 ------------
@@ -352,12 +382,13 @@ The drawn core
    The drawn core, with the sector of one pair placed four times in steps of
    90 degrees.
 
-The core (pairs, cross-connected drain capacitors, range switches and drain
-trims) is drawn by one Magic script, ``layout/core.tcl``, from the sizes in
-the leaf netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the
-kit's DRC deck and matches its schematic in LVS (80 devices, 38 ports).
-Magic's extraction of 12,824 devices is merged back into the schematic's 80
-instances with every extracted capacitance kept, and the driver is
+The core (pairs with their neutralisation capacitors, cross-connected drain
+capacitors, range switches and drain trims) is drawn by one Magic script,
+``layout/core.tcl``, from the sizes in the leaf netlists. It measures
+1287.8 × 1287.8 µm (1.66 mm²), is clean in the kit's DRC deck and matches its
+schematic in LVS (88 devices, 38 ports). Magic's extraction of 12,832
+devices is merged back into the schematic's 88 instances with every
+extracted capacitance kept, and the driver is
 simulated from that netlist. The core's own configuration holds the lowest
 drain current of the eight drains at the knee (``core_knee_current``) on the
 extracted core.
@@ -393,18 +424,19 @@ Known limits
 These rows are not met in the run of the results tables and stand on the
 project's pending list.
 
-* ``range_step`` at ``slow_cold``. The corner straps of the source ring
-  carry the second harmonic of two devices, so the corners swing, and the
-  high range's drains stop short of the knee while the low range's reach it.
-  Four design attempts are recorded in the Design notes (the two "Slow and
-  cold" sections).
-* ``lv_stress`` at ``tt`` and ``fast_hot``. On the top input steps the
-  common-source devices' gate-drain voltage exceeds the kit's 1.6 V, because
-  the drawn cascode couples its drain to the cascode node with about 2.5 pF
-  and the node rises while the cascode is off. In a development run on the
-  extracted core, made before the drain trim was resized, this voltage passed
-  1.6 V about 2 dB past the high range's 1 dB point. Avoid driving the high
-  range deep into compression.
+* ``range_step`` at ``slow_cold``. The cascode gates sit at ``vdd``, which is
+  lowest where the thick-oxide threshold is highest, so the high range's
+  drains stop short of the knee while the low range's reach it. Four sizing
+  attempts are recorded in the Design notes, and a regulated cascode rail is
+  the planned fix.
+* ``lv_stress`` at ``fast_hot``. On the top input steps, 2 to 4 dB past the
+  high range's 1 dB point, the common-source devices' gate-drain voltage
+  exceeds the kit's 1.6 V (2.01 V), because the gate swings negative while
+  the cascode node rises with its cascode off. The neutralisation cancels
+  60% of the drawn drain-to-node coupling. Avoid driving the high range deep
+  into compression at high supply and temperature.
+* ``s11_high_slow_hot``, the high range's match at slow devices, 1.08 V and
+  85 °C (−8.73 dB).
 * ``pae_typical`` and ``oip3``, stretch rows, which gate nothing.
 * The model is held to the transistors at ``tt`` only (``model_agreement``);
   away from ``tt`` its compression point can lie several dB high (see Model).

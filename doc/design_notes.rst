@@ -984,19 +984,19 @@ taken out.
 Fix: each gate junction is damped to vss through 20 ohm of rsil and 7 pF of
 cap_cmim. The junctions are ac grounds for the differential drive, so the
 snubbers carry only common-mode current. With them prestab reads 180 degrees
-at tt (the loop gain stays under 0 dB), 121.6 at slow_cold and 103.7 at
-fast_hot, the match and gain are unchanged, and the bias loop's margin rose
-from 63.8 to 66.8 degrees at fast_hot (signoff sim prestab and loop).
+at tt (the loop gain stays under 0 dB), 121.7 at slow_cold and 103.8 at
+fast_hot in the clean-clone CI run on commit dd1968f, the match and gain did
+not move in an ac dev run with and without them, and the bias loop's margin
+at fast_hot is 66.8 degrees (63.8 in the landed design).
 
 Match at slow devices and 85 C
 ------------------------------
 
 The high range's match at slow_cold's devices and passives at 85 C, a row of
-the project's own, fell from -10.80 dB to -8.66 dB with the wider cascode's
+the project's own, fell from -10.80 dB to -8.73 dB with the wider cascode's
 drain capacitance (ac, extracted core). Attempts in ac dev runs with the trial
-capacitors, each giving
-the match at that crossing, the match at fast_hot in both ranges, and the
-gain at fast_hot:
+capacitors, each giving the match at that crossing, the match at fast_hot in
+both ranges, and the gain at fast_hot:
 
 .. list-table::
    :header-rows: 1
@@ -1034,3 +1034,152 @@ No setting holds the crossing's match, the match at fast_hot and the gain at
 fast_hot together. Every change that mends the crossing takes the gain at
 fast_hot, a row of the specification, to within 0.2 dB of 13 dB or under it.
 The row stays pending with its figure.
+
+The neutralised driver at the corners
+-------------------------------------
+
+The sections were retuned once more on the drawn capacitors, whose cap
+corner moves them by 10%. At slow_cold with 0.75 nH sections the high range
+compressed at 15.60 dBm with 14.93% PAE in a dev sign-off run (row at least
+15), with the drain load 11 degrees capacitive in the high range and 23 in the
+low range. pstep dev runs at slow_cold gave 15.26% with 0.735 nH sections,
+15.45% with 0.72 nH and 15.19% with 0.75 nH sections and 0.6 nH node coils.
+0.72 nH took the gain at fast_hot to 13.15 dB, so 0.735 nH was kept (ac dev
+runs: gain 13.48 dB at fast_hot and 13.25 dB at the fast-and-hot crossing at
+1.08 V).
+
+In the clean-clone CI run on commit dd1968f, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - gain, lowest and highest in band (dB)
+     - 15.00, 16.34
+     - 16.21, 16.96
+     - 13.48, 16.34
+   * - input return loss, high and low range (dB)
+     - -14.37, -12.89
+     - -12.47, -16.63
+     - -11.00, -10.91
+   * - smallest mu, high and low range
+     - 1.015, 1.015
+     - 1.013, 1.014
+     - 1.017, 1.017
+   * - op1db, high and low range (dBm)
+     - 19.71, 13.73
+     - 15.71, 11.71
+     - 20.63, 14.49
+   * - range step (dB)
+     - 5.98
+     - 3.99
+     - 6.14
+   * - PAE at high-range compression (%)
+     - 21.58
+     - 15.25
+     - 20.57
+   * - preamp compression at the 1 dB point, high and low range (dB)
+     - 0.46, 0.06
+     - 0.49, 0.31
+     - 2.18, 0.78
+   * - largest LV voltage (V)
+     - 1.50
+     - 1.32
+     - 2.01
+   * - gain dip before the peak, high and low range (dB)
+     - 0.44, 0.01
+     - 0.44, 0.09
+     - 0.37, 0.00
+   * - quiescent current, high and low range (mA)
+     - 43.2, 30.5
+     - –
+     - –
+
+The gain dip before the peak is at most 0.44 dB in either range, inside
+the 0.5 dB aim. The preamp's own compression at the high range's 1 dB point
+is 0.46, 0.49 and 2.18 dB, over the 0.5 dB aim at fast_hot, where
+the preamp runs out of current at its highest gate drive. The model holds
+the transistors' compression at tt within 0.054 dB (``model_agreement``).
+The range step at slow_cold (3.99 dB) and the stress at fast_hot
+(2.01 V) stay pending.
+
+Crossings on the neutralised core
+---------------------------------
+
+The short benches (ac, mu, loop, startup, stack and prestab) were run once
+more at the four crossings, outside CI, on the design of the CI run above
+(one ``signoff sim`` with the crossings added as corners for that run only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - gain, lowest and highest in band (dB)
+     - 14.58, 15.29
+     - 13.25, 15.28
+     - 14.61, 15.83
+     - 15.54, 16.84
+   * - input return loss, high and low range (dB)
+     - -8.73, -10.66
+     - -12.39, -12.46
+     - -11.81, -11.75
+     - -11.70, -11.86
+   * - smallest mu, high and low range
+     - 1.014, 1.014
+     - 1.017, 1.017
+     - 1.017, 1.017
+     - 1.013, 1.014
+   * - drain-load angle of pair 1, high and low range (deg)
+     - -8.0, -17.3
+     - 6.7, 2.9
+     - 5.6, 1.4
+     - -3.7, -13.2
+   * - bias loop phase margin, high and low range (deg)
+     - 76.0, 75.4
+     - 66.7, 66.0
+     - 67.5, 66.9
+     - 78.9, 78.3
+   * - preamp loop margin, worst case (deg)
+     - 180
+     - 180
+     - 90.3
+     - 180
+   * - settling after enable (us)
+     - 0.76
+     - 0.69
+     - 0.98
+     - 0.60
+   * - quiescent current, high and low range (mA)
+     - 42.2, 29.7
+     - 43.4, 30.6
+     - 41.8, 29.6
+     - 45.6, 32.8
+   * - stack current at a 0.3 V drain, 1.1 V gate (mA)
+     - 131.4
+     - 209.4
+     - 141.5
+     - 298.2
+
+The gain spans 13.25 to 16.96 dB over the corners and crossings, a spread
+of 3.7 dB. The high range's match at slow_hot is its own row and pending.
+The low range's quiescent current at fast_wcs is 32.8 mA, over the 32 mA that
+the specification holds at typical only (31.7 mA before the wider preamp).
+It is a listed miss of this crossing and no row. The stepped-power bench was
+not run at the crossings.
+
+The stress at fast_hot follows the neutralising capacitance. In pstep dev
+runs at fast_hot with the wider preamp, ideal capacitors of 1.5 pF with
+0.75 nH sections gave 1.81 V, and 2.0 pF with 0.7 nH sections gave 1.55 V,
+which meets the row, but with 13.91 dB of small-signal gain at the first step,
+where the 1.5 pF design gives 14.89 dB and the in-band lowest of the ac
+testbench lies 1.4 dB lower still. The drawn 1.5 pF reads 1.96 V with
+0.75 nH sections and 2.01 V with 0.735 nH, because the capacitor's bcs
+corner takes 10% off it at fast_hot. A larger capacitor would need its gain
+found elsewhere first, and the row stays pending.

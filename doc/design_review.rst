@@ -8,7 +8,10 @@ transistor-level cut as netlists and waveforms, and adds three cases from a
 second reading of the plan (R11 to R13). Each finding is a fault shown with a
 concrete case, and the plan was fixed after each round. R21 to R26 are faults
 met later in the work itself, on the drawn core, the routed control logic and
-the model, written in the same form.
+the model, written in the same form. The third round (R27 to R36) read the
+revision that neutralises the core and adds a regulated cascode rail. The rail
+is not built yet, so R27, R31 and R33 to R36 stand with their fix unbuilt. R37
+and R38 were met in the work on the neutralised core.
 
 The last column gives the result of the covering run on the drawn core. Unless
 it says otherwise, every figure in it is from the merged extraction of the
@@ -32,49 +35,49 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - high
      - Knee taken as the common-source device's Vdsat plus the cascode drop. About 26 ohm per drain, stacks of 12 mm of cascode over 1.8 mm of common source.
      - stack bench at every corner and at the crossings; pstep knee margin and range step at every corner
-     - The stack carries 131 to 298 mA at a 0.3 V drain over the corners and crossings (need about 67 mA with 20% margin). The high range still stops short of the knee at slow_cold (0.44 V), because the corner straps carry the second harmonic (R15).
+     - The stack carries 131 to 298 mA at a 0.3 V drain over the corners and crossings (need about 67 mA with 20% margin). The high range still stops short of the knee at slow_cold (0.44 V), with the cascode gate at vdd (R15, R27).
    * - R2
      - Small-signal gain under 13 dB at fast_hot: the plan's 75 mS at 3 mA is above the subthreshold ceiling.
      - high
      - Transconductance budgeted from the ceiling; gain moved into the preamp.
      - ac at every corner with 1 dB of margin to 13 and 19 dB; stack bench prints gm
-     - 14.38 to 17.19 dB over the corners, 13.77 to 16.97 dB at the crossings. Stack gm 43.6 to 54.1 mS at 3.3 mA.
+     - 13.48 to 16.96 dB over the corners, 13.25 to 16.84 dB at the crossings. Stack gm 46.0 to 59.1 mS at 3.3 mA.
    * - R3
      - The preamp clips before the knee: each side needs about 9.7 mA peak at tt on 5 mA of bias.
      - high
      - Preamp budgeted by current, and cascoded (R12).
      - pstep prints the preamp's own compression at the driver's 1 dB point; startup prints iq_low
-     - Met in both ranges at every corner but fast_hot's high range: -0.52 and -0.23 dB at tt and slow_cold, 0.80 dB at fast_hot; -0.52 to -1.23 dB in the low range. iq_low 30.4 mA.
+     - With the preamp's cascode widened to 320 units over an 800 um pair (R32): 0.46 and 0.49 dB at tt and slow_cold, 2.18 dB at fast_hot, where the preamp runs out of current; 0.06 to 0.78 dB in the low range. iq_low 30.5 mA.
    * - R4
      - Extraction keeps one device per finger, so the extracted core runs for hours and times out.
      - high
      - The drawn core is simulated from its own extracted netlist with parallel fingers merged.
      - device count of the merged netlist; bench times on it
-     - Magic writes 12,824 devices and the merged netlist 80, with every capacitance kept. The models configuration now simulates it; pstep takes 10.7 to 11.4 minutes per corner on it.
+     - Magic writes 12,832 devices and the merged netlist 88, with every capacitance kept. The models configuration simulates it; pstep takes 11 to 13 minutes per corner on it.
    * - R5
      - PAE budgeted at saturation; at the 1 dB point fast_hot PAE falls to about 15%.
      - medium
      - PAE budgeted at the 1 dB point with about 26 ohm per drain.
      - pstep prints PAE, drain efficiency and network efficiency at every corner
-     - PAE 22.4% (tt), 16.6% (slow_cold), 20.8% (fast_hot); network efficiency 0.60 in the high range at the 1 dB point.
+     - PAE 21.6% (tt), 15.3% (slow_cold), 20.6% (fast_hot); network efficiency 0.57 in the high range at the 1 dB point, lowered by the neutralised node coils (R29).
    * - R6
      - Gain expansion of 3 to 5 dB makes a model without expansion miss compression by more than 1 dB.
      - medium
      - Expansion budgeted (aim at most 3 dB) and printed; the model is to take its large-signal transconductance from the stack sweep.
      - pstep prints expansion at every corner; agree at tt
-     - High-range expansion 3.3 dB (tt), 0.8 dB (slow_cold), 3.8 dB (fast_hot), past the 3 dB aim at tt and fast_hot. The model, with its large-signal transconductance from the stack's current table, shows 5.4, 4.0 and 5.2 dB; its high-range compression lies 0.963 dB from the transistors' at tt (model_agreement, met) and 3.4 dB above them at slow_cold, where no row holds it.
+     - High-range expansion 2.6 dB (tt), 0.4 dB (slow_cold), 3.5 dB (fast_hot), past the 3 dB aim at fast_hot. The model, with its large-signal transconductance from the stack's current table, shows 5.8, 4.1 and 5.9 dB; its high-range compression lies 0.054 dB from the transistors' at tt (model_agreement, met) and 2.7 dB above them at slow_cold, where no row holds it.
    * - R7
      - pstep reads an unsettled supply: 1 nH bond wires with about 50 pF on chip ring for 20 ns after each step.
      - high
      - Damped decoupling bank; each step ramped over 10 ns, held 20 cycles, read over the last 10.
      - pstep prints the vdd-vss ripple in each read window
-     - With the tap bank of R17, ripple at the 1 dB point 7.1 mV (tt), 4.3 mV (slow_cold), 12.3 mV (fast_hot) in the high range.
+     - With the tap bank of R17, ripple at the 1 dB point 11.9 mV (tt), 3.9 mV (slow_cold), 24.0 mV (fast_hot) in the high range.
    * - R8
      - Range step past 7.5 dB from the shorted segments' loss and the cross-connected capacitors facing ac ground.
      - medium
      - Both ranges tuned together; a range-switched trim (R18).
      - ac prints the drain-load angle of pair 1 in both ranges; range step at every corner
-     - The step is 5.99 dB (tt) and 6.03 dB (fast_hot), and 4.36 dB at slow_cold (pending, R15).
+     - The step is 5.98 dB (tt) and 6.14 dB (fast_hot), and 3.99 dB at slow_cold (pending, R15, R27).
    * - R9
      - A diode replica sits about 0.18 V below the core's cascode node and sets about 25% more core current.
      - medium
@@ -86,85 +89,85 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - low
      - The core brings out its four corners and a lumped ring model joins them.
      - pstep prints the fundamental current at each corner and in both bond wires, in both ranges
-     - Corner fundamentals at the 1 dB point: under 0.1 mA in the high range and 32 to 46 mA in the low range; bond-wire fundamentals under 0.09 mA in both ranges.
+     - Corner fundamentals at the 1 dB point: under 0.08 mA in the high range and 42 to 66 mA in the low range; bond-wire fundamentals under 0.15 mA in both ranges.
    * - R11
      - Compression had no stated reference while gain expands 2 to 7 dB. Counted from the small-signal gain, the first cut's slow_cold point lay 3 dB below its peak gain, near saturation.
      - high
      - The 1 dB point is read 1 dB below the sweep's peak gain, in both ranges, with every compression figure at that point and steps at least 2 dB past it.
      - pstep tests: an expanding stage with a closed-form point, peaks before and after an early dip, a sweep that never falls 1 dB below its peak; rows of the project's own on the overdrive
-     - Tests pass. The steps reach 8.1 to 10.9 dB past the point at every corner.
+     - Tests pass. The steps reach 6.5 to 9.8 dB past the point at every corner.
    * - R12
      - The preamp's LV drains reached 2.18 V at fast_hot over the kit's 1.6 V VDS_MAX, and no bench printed device voltages.
      - high
      - An sg13_hv_nmos cascode over each preamp device, feedback from the cascode drain.
      - pstep prints the largest Vds, Vgs and Vgd of every LV device and Vds and Vgd of every HV device over both sweeps; rows of the project's own at 1.6 V and 3.0 V
-     - On the extracted core LV reaches 1.74 V (tt) and 2.04 V (fast_hot), the common-source devices' gate-drain voltage (R22, pending); 1.50 V at slow_cold. HV at most 2.40 V (fast_hot).
+     - On the extracted core LV reaches 1.50 V (tt), 1.32 V (slow_cold) and 2.01 V (fast_hot), the common-source devices' gate-drain voltage (R22, R30, pending). HV at most 2.40 V (fast_hot).
    * - R13
      - The preamp is a feedback amplifier with a resonant load, and its stability was never shown. In common mode the gate junctions are no ground, and a 100 ohm source with a floating centre gives no damping.
      - medium
      - Loop gain of the preamp's feedback measured with a Tian probe, held by a row of the project's own (at least 45 degrees).
      - prestab in both ranges at every corner, differential and common mode, source centre grounded and floating
-     - Differential loop gain stays under 0 dB. Worst margin 49.6 to 55.4 degrees over the corners (common mode, floating source) and 47.4 degrees at the crossings.
+     - Differential loop gain stays under 0 dB. Worst margin 103.8 degrees over the corners (180 at tt, common mode, floating source) and 90.3 degrees at the crossings, with the junction snubbers of R37.
    * - R14
      - The output network's sections were a 1.73:1 step-down, where the specification asks for 1:1.
      - high
      - 1:1 sections at k = 0.6, 0.9 nH on the extracted core.
      - dat values; ac and pstep at every corner
-     - 1:1 sections of 0.9 nH on the extracted core: 29.4 to 30.7 ohm per drain, network efficiency 0.71 to 0.75 (high) and 0.54 to 0.55 (low) in the ac sweep, 0.60 and 0.42 at the 1 dB point.
+     - 1:1 sections of 0.735 nH on the neutralised extracted core: 21.4 to 21.9 ohm per drain, network efficiency 0.54 to 0.56 (high) and about 0.35 (low) in the ac sweep, 0.57 and 0.39 at the 1 dB point.
    * - R15
      - The knee follows the HV overdrive, so the high range's drains stand higher than the low range's, which shrinks the step.
      - high
      - High-range drain swing at its 1 dB point at least 0.9 of the low range's; more HV width in units; cascode gate held at the supply.
      - pstep prints both ranges' lowest drain voltage and swing and their ratio at every corner
-     - Ratio 0.94 (tt), 0.94 (fast_hot), 0.78 (slow_cold). At slow_cold the corner straps carry the second harmonic of two devices and cut the gate drive (design notes); range_step pending with 4.36 dB after four attempts.
+     - Ratio 0.95 (tt), 0.97 (fast_hot), 0.75 (slow_cold). At slow_cold the cascode gate at vdd sets the knee (R27); range_step pending with 3.99 dB.
    * - R16
      - The kit's HV card adds rgo = 35 ohm per instance, which loads each drain through Cgd.
      - medium
      - HV devices as one instance of 240 units of 50 um with m.
      - stack bench prints the drain loss at every corner
-     - On the extracted core the stack's net drain loss is -0.03 to 1.00 mS, with the range switch; 7.0 to 7.7 mS on the schematic core, most of it the range switch's (design notes).
+     - On the neutralised extracted core the stack bench reads a net drain conductance of -0.43 to -2.49 mS over the corners (make stack), against -0.03 to 1.00 mS before the neutralisation; the cause was not examined, and the whole driver's two-port is stable (R29). 7.0 to 7.7 mS on the schematic core, most of it the range switch's (design notes).
    * - R17
      - vdd-vss ripple at the 1 dB point was 31 to 116 mV because the damped bank presents 2.5 ohm to the pairs' second harmonic.
      - medium
      - Undamped cap_cmim across the supply beside the damped bank.
      - pstep prints the ripple in each read window; ac run of the decoupling
-     - Ripple at the 1 dB point 4.3 to 12.3 mV in the high range.
+     - Ripple at the 1 dB point 3.9 to 24.0 mV in the high range.
    * - R18
      - A drain trim is a lossless shunt and cannot change the low range's resistance or network efficiency.
      - medium
      - The trim only brings the low range's drain load within 20 degrees of real; fitted to all four pairs, closed in the low range.
      - ac prints the drain-load angle of pair 1 in both ranges, referred to the drain current, and the low-range gain
-     - With the trim at 0.6 pF per side the low range's angle is -2.9 to 12.9 degrees over the corners and -4.2 to 8.1 at the crossings. Low-range gain 13.3, 14.0 and 11.9 dB at 2.45 GHz.
+     - With the trim at 0.6 pF per side and 0.735 nH sections the low range's angle is -6.1, -17.0 and 5.4 degrees at tt, slow_cold and fast_hot, and -17.3 to 2.9 degrees at the crossings. Low-range gain 11.4, 12.1 and 10.6 dB at 2.45 GHz.
    * - R19
      - A wider common-source device biased at the replica's density idles 2 to 3 times higher and breaks iq_low.
      - high
      - The replica rescaled with the common-source width (1/30).
      - startup prints each core device's idle current and iq in both ranges
-     - iq 43.1 and 30.4 mA at tt; 3.29 mA per device.
+     - iq 43.2 and 30.5 mA at tt; 3.29 mA per device.
    * - R20
      - Keeping every unit a separate instance grows the core to 800 to 1,250 transistors and one pstep corner past 30 minutes.
      - medium
      - Units written as one kit instance with m in the schematic and the merged extraction.
      - bench run times printed by CI
-     - pstep takes 10.7 to 11.4 minutes per corner for both ranges on the extracted core, and the whole CI about 31 minutes with the model, agree, logic and flow benches.
+     - pstep takes 11 to 13 minutes per corner for both ranges on the extracted core, and the whole CI about 23 minutes with the model, agree, logic and flow benches.
    * - R21
      - The drawn core couples each drain to its cascode node with 3.0 pF, mostly the kit device's own interleaved strips, and adds 3.7 to 4.3 pF to the drains and cascode nodes, which detuned the passives (found on the extracted core).
      - high
      - Unit straps redrawn as metal3 bars at the strips' far ends (2.5 pF); sections, cascode-node coils, gate coils and preamp load retuned on the extracted core, which now replaces the schematic core in the models configuration.
      - every row of the models configuration on the extracted core; ac at the four crossings
-     - Gain 14.38 to 17.19 dB and match -11.35 dB or better at the corners; gain 13.77 dB and match -10.80 dB at worst at the crossings, that case a row of its own (s11_high_slow_hot).
+     - Gain 13.48 to 16.96 dB and match -10.91 dB or better at the corners; at the crossings gain 13.25 dB and match -8.73 dB at worst, that case a row of its own (s11_high_slow_hot, pending, R38).
    * - R22
      - On the extracted core the cascode node rises while its cascode is off, pulled up by the drain coupling of R21, and the common-source device sees 2.04 V from gate to drain at fast_hot.
      - high
      - None kept. Drain-to-antiphase-node capacitors lower the stress (1.81 and 1.62 V at 1.0 and 1.5 pF) and gate-to-node neutralisation does not (2.08 V), and each costs PAE at slow_cold below 15% (three attempts in the design notes); a device change waits until the whole specification is built.
      - pstep's largest LV voltage at every corner; lv_stress row
-     - 1.74 V (tt), 1.50 V (slow_cold), 2.04 V (fast_hot); lv_stress pending.
+     - 1.50 V (tt), 1.32 V (slow_cold), 2.01 V (fast_hot) with the neutralisation of R29; lv_stress pending.
    * - R23
      - The first tune on the extracted core missed the high range's match at slow devices, 1.08 V and 85 C (-9.74 dB), and left the low range's drain load 19 to 29 degrees inductive.
      - medium
      - Sections and gate coils chosen from an ac sweep over the corners and crossings together; drain trim 0.6 pF per side.
      - ac at the crossings; row s11_high_slow_hot; ac prints the drain-load angle in both ranges
-     - s11_high_slow_hot -10.80 dB; low-range angle within 13 degrees of real at every corner and crossing.
+     - s11_high_slow_hot -8.73 dB after the preamp change of R32 (pending, R38); low-range angle -17.0 to 5.4 degrees over the corners.
    * - R24
      - With the routed control logic in the driver, ngspice's Newton solve and then its gmin stepping failed at the operating point (prestab at tt, model at fast_hot), and the benches stopped on the warning (found on the routed logic).
      - high
@@ -176,10 +179,64 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - medium
      - A two-inverter switch driver on each on_b line beside the logic, so that the logic drives 15 fF.
      - flow_violations row; func and startup at every corner
-     - flow_violations 0, setup slack 13.91 ns, hold slack 1.153 ns; function 16.30, 16.84 and 15.29 dB; startup 0.68, 0.80 and 0.57 us.
+     - flow_violations 0, setup slack 13.91 ns, hold slack 1.153 ns; function 16.15, 16.88 and 15.38 dB; startup 0.74, 0.81 and 0.63 us.
    * - R26
      - The model's second harmonic read each pair's imbalance with ideal gate sources, so a slip in the gate network could not move it.
      - medium
      - The mismatch bench drives a second core's gates through the gate network and the model adds each side's gate-drive imbalance; a planted fault (a coupling capacitor wired to the other side's gate) must fail the hd2 row.
      - hd2 at every corner; the fault run
-     - hd2 -47.77 (tt), -49.32 (slow_cold) and -46.99 dBc (fast_hot), worst of 20 seeds; the planted fault was caught in that run; a signoff sim hd2 run at tt on a faulted copy read -26.5 to -25.3 dBc.
+     - hd2 -50.85 (tt), -51.43 (slow_cold) and -49.73 dBc (fast_hot), worst of 20 seeds at the neutralised core's 21.6 ohm per drain; the planted fault was caught in that run; a signoff sim hd2 run at tt on a faulted copy read -26.5 to -25.3 dBc before the neutralisation.
+   * - R27
+     - The cascode gate is tied to vdd, which is lowest where the HV threshold is highest. At slow_cold the high range's drains stop at 0.44 V and the low range's at 0.28 V (swing ratio 0.78), so the step is 4.37 dB against 4.5 after four sizing attempts. An ideal 1.30 V rail on the same extracted netlist, the replica's cascode included, gives a step of 5.38 dB.
+     - high
+     - A regulated cascode rail, vcg, from a pump and regulator, feeding the core's and the preamp's cascode gates through HV pull-ups. Not built yet.
+     - pstep at every corner (range_step, op1db, PAE, swing ratio); rail bench (not built)
+     - range_step 3.99 dB at slow_cold with the cascode gates still at vdd (swing ratio 0.75), pending.
+   * - R28
+     - The low range's gain dips before its peak (0.99 dB at slow_cold in the landed design), and a dip past 1 dB makes the peak-gain rule read the dip as compression.
+     - high
+     - pstep prints each range's dip, the deepest fall below the highest gain so far before the peak; rows of the project's own hold it to 1 dB (aim 0.5 dB).
+     - pstep at every corner; rows gain_dip_high and gain_dip_low
+     - High range 0.37 to 0.44, low range 0 to 0.09 dB over the corners, inside the 0.5 dB aim.
+   * - R29
+     - The whole driver's stability was not shown. As a two-port the landed driver had mu of 0.65 to 0.71 in the high range near 2.40 GHz, with S22 above 0 dB: the drawn 2.5 pF from drain to cascode node regenerates through the resonant node.
+     - high
+     - A cap_cmim of 1.5 pF from each drain to the antiphase cascode node, drawn in every pair, with 0.55 nH node coils and 0.735 nH sections; the mu bench prints the smallest mu and mu' of each range from 0.1 to 20 GHz. Planted fault: the capacitors wired to their own side's node in the schematic, which the core script follows.
+     - mu at every corner, rows stability_high and stability_low; mu at the four crossings (dev run); the fault run
+     - mu 1.013 to 1.017 (high) and 1.014 to 1.017 (low) over the corners, 1.013 to 1.017 at the crossings, the smallest at 20 GHz where the output network alone sets it. mu crosses 1 between 0.75 and 1.0 pF of neutralisation (dev sweep). The planted fault was caught by stability_high in the same run; on a faulted copy mu read 0.52 at fast_hot.
+   * - R30
+     - The common-source devices see 2.04 V from gate to drain at fast_hot on the top steps: the cascode node at 1.51 V while its cascode is off, and the gate at -0.53 V.
+     - high
+     - Neutralisation (R29) lowers the node's excursion; the larger capacitor that would meet the row at fast_hot (2.0 pF, 1.55 V in a dev run) takes the gain at fast_hot near 13 dB.
+     - pstep lv_stress at every corner
+     - 1.50 V (tt), 1.32 V (slow_cold), 2.01 V (fast_hot); lv_stress pending.
+   * - R31
+     - With the core's cascodes on a rail and the replica's at vdd, the core idles 9.2% higher at 1.30 V and iq_low passes 32 mA.
+     - high
+     - The replica's cascode moves to vcg with the core's. Not built yet.
+     - startup (iq per range, each core device against the replica)
+     - The rail is not built; iq 43.2 and 30.5 mA at tt with every cascode gate at vdd.
+   * - R32
+     - The rail seemed to add 2.5 dB of gain at slow_cold, which was the replica's error (R31); the gain must stay inside 13 to 19 dB with a spread of at most 4 dB over the corners and crossings.
+     - medium
+     - Neutralisation took about 2 dB of regenerative gain, and the preamp's wider cascode and pair (320 units, 800 um) and a 2 nH load restore the drive at the same 8 mA a side.
+     - ac at every corner and the crossings
+     - Gain 13.48 to 16.96 dB over the corners and 13.25 to 16.84 dB at the crossings (dev run), a spread of 3.7 dB.
+   * - R33 to R36
+     - The rail's reference, clamp, enable order, simulation and load steps.
+     - high to medium
+     - As planned for the rail. Not built yet.
+     - rail bench, logic and reset benches, startup (not built)
+     - Not built.
+   * - R37
+     - The preamp's wider cascode (R32) brought its common-mode loop margin with a floating source to 40.8 degrees at fast_hot, against the row's 45 (found in the work).
+     - medium
+     - A 20 ohm, 7 pF snubber from each gate junction to vss, which the differential drive never sees. A resistor at the load coil's centre tap, tried first, carried the pair's even-order current and collapsed the match on the top steps.
+     - prestab at every corner and the crossings; loop
+     - preamp_stability 103.8 degrees at worst over the corners (180 at tt) and 90.3 degrees at the crossings; bias loop 66.1 degrees at worst.
+   * - R38
+     - The same wider cascode took the high range's match at slow devices and 85 C from -10.80 to -8.73 dB (found in the work).
+     - medium
+     - None kept: each of six feedback, load and gate-coil settings that mends it takes the gain at fast_hot to 13.2 dB or under (design notes).
+     - row s11_high_slow_hot
+     - -8.73 dB, pending.

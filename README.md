@@ -10,8 +10,8 @@ their cascode nodes, so the driver is unconditionally stable in both
 ranges. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
 voltage from a bench reference current. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off, shorts their primaries and closes a
-drain trim on every pair, which moves compression down by 4.4 to 6.0 dB
-while the gain falls by about 3 dB.
+drain trim on every pair, which moves compression down by 4.0 to 6.1 dB
+while the small-signal gain falls by 4 to 5 dB.
 
 ```
  rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
@@ -34,64 +34,65 @@ while the gain falls by about 3 dB.
 ## Results
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
-commit dcf6aa8 with an empty HOME, which ended with exit 0 after about 31
-minutes on this machine. Later commits change documents, the two table
-scripts' source labels, two comments and the pending list's stretch rows. A
-clean-clone `.ci/run` on 81dd75a ended with exit 0 after about 23 minutes,
-and one on cf2d03f with exit 0 after about 26 minutes, each with every row's
-values equal to these. The driver's rows are simulated on the merged
-extraction of the drawn core (`extracted core`), with the preamp, bias
-replica and op-amp from their schematics, the control decode from the routed
-netlist of kit cells that the OpenROAD flow writes, and every coil,
-decoupling, switch driver and output network from the SPICE above them.
-`hd2` is the model's figure from the pair imbalance that the mismatch bench
-measured on the extracted core (with each gate's drive through the gate
-network), the worst of 20 fixed seeds at each corner. `oip3` is the model's,
-`model_agreement` compares the model with the transistors at tt, the logic
-rows come from Icarus, and the flow rows from the routed decode.
-`s11_high_slow_hot` is slow_cold's devices, supply and passives at 85 °C. The
-verdict of `signoff/sisterpairdriver.toml` was `SIGNOFF OPEN`: every failing
-item is on the pending list, and its three planted faults were caught (pair
-2's coupling capacitors swapped, by `gain_min`; a coupling capacitor wired
-to the other side's gate, by `hd2`; an inverted range decode, by the logic
-bench). The last six rows are the project's own.
+commit dd1968f with an empty HOME, which ended with exit 0 after about 23
+minutes on this machine. Later commits change only documents and the pending
+list. The driver's rows are simulated on the merged extraction of the drawn
+core (`extracted core`), with the preamp, bias replica and op-amp from their
+schematics, the control decode from the routed netlist of kit cells that the
+OpenROAD flow writes, and every coil, decoupling, switch driver and output
+network from the SPICE above them. `hd2` is the model's figure from the pair
+imbalance that the mismatch bench measured on the extracted core (with each
+gate's drive through the gate network), the worst of 20 fixed seeds at each
+corner. `oip3` is the model's, `model_agreement` compares the model with the
+transistors at tt, the logic rows come from Icarus, and the flow rows from
+the routed decode. `s11_high_slow_hot` is slow_cold's devices, supply and
+passives at 85 °C. The verdict of `signoff/sisterpairdriver.toml` was
+`SIGNOFF OPEN`: every failing item is on the pending list, and its four
+planted faults were caught (pair 2's coupling capacitors swapped, by
+`gain_min`; a coupling capacitor wired to the other side's gate, by `hd2`;
+the neutralisation capacitors wired to their own side's node, by
+`stability_high`; an inverted range decode, by the logic bench). The rows
+from `preamp_stability` on are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain_min | ≥ 13 | 15.63 | 15.7 | 14.38 | dB | extracted core |
-| gain_max | ≤ 19 | 16.33 | 17.19 | 15.34 | dB | extracted core |
-| op1db_high | ≥ 14 | 18.89 | 15.25 | 19.53 | dBm | extracted core |
-| op1db_low | ≥ 8 | 12.89 | 10.89 | 13.5 | dBm | extracted core |
-| range_step | ≥ 4.5 and ≤ 7.5 | 5.994 | 4.365 (miss) | 6.032 | dB | extracted core |
-| pae | ≥ 15 | 22.43 | 16.63 | 20.83 | % | extracted core |
-| hd2 | ≤ -35 | -47.77 | -49.32 | -46.99 | dBc | model, from extracted core imbalance |
-| s11_high | ≤ -10 | -15.46 | -14.83 | -13.63 | dB | extracted core |
-| s11_low | ≤ -10 | -12.83 | -16.99 | -11.35 | dB | extracted core |
-| iq_high | ≤ 50 | 43.12 | – | – | mA | extracted core |
-| iq_low | ≤ 32 | 30.42 | – | – | mA | extracted core |
-| function_typ | ≥ 13 and ≤ 19 | 16.3 | – | – | dB | extracted core |
-| function | ≥ 13 and ≤ 19 | 16.3 | 16.84 | 15.29 | dB | extracted core |
-| bias_pm_high | ≥ 45 | 67.54 | 71.05 | 63.83 | deg | extracted core |
-| bias_pm_low | ≥ 45 | 66.82 | 70.27 | 63.17 | deg | extracted core |
-| startup | ≤ 2 | 0.6761 | 0.7977 | 0.5712 | us | extracted core |
-| model_agreement | ≤ 1 | 0.963 | – | – | dB | model against extracted core |
+| gain_min | ≥ 13 | 15 | 16.21 | 13.48 | dB | extracted core |
+| gain_max | ≤ 19 | 16.34 | 16.96 | 16.34 | dB | extracted core |
+| op1db_high | ≥ 14 | 19.71 | 15.71 | 20.63 | dBm | extracted core |
+| op1db_low | ≥ 8 | 13.73 | 11.71 | 14.49 | dBm | extracted core |
+| range_step | ≥ 4.5 and ≤ 7.5 | 5.979 | 3.992 (miss) | 6.14 | dB | extracted core |
+| pae | ≥ 15 | 21.58 | 15.25 | 20.57 | % | extracted core |
+| hd2 | ≤ -35 | -50.85 | -51.43 | -49.73 | dBc | model, from extracted core imbalance |
+| s11_high | ≤ -10 | -14.37 | -12.47 | -11 | dB | extracted core |
+| s11_low | ≤ -10 | -12.89 | -16.63 | -10.91 | dB | extracted core |
+| iq_high | ≤ 50 | 43.2 | – | – | mA | extracted core |
+| iq_low | ≤ 32 | 30.51 | – | – | mA | extracted core |
+| function_typ | ≥ 13 and ≤ 19 | 16.15 | – | – | dB | extracted core |
+| function | ≥ 13 and ≤ 19 | 16.15 | 16.88 | 15.38 | dB | extracted core |
+| bias_pm_high | ≥ 45 | 70.8 | 74.51 | 66.75 | deg | extracted core |
+| bias_pm_low | ≥ 45 | 70.14 | 73.81 | 66.13 | deg | extracted core |
+| startup | ≤ 2 | 0.7356 | 0.8051 | 0.6277 | us | extracted core |
+| model_agreement | ≤ 1 | 0.0543 | – | – | dB | model against extracted core |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
 | flow_setup_slack | ≥ 0 | 13.91 | – | – | ns | routed logic (OpenROAD) |
 | flow_hold_slack | ≥ 0 | 1.153 | – | – | ns | routed logic (OpenROAD) |
 | flow_violations | ≤ 0 | 0 | – | – |  | routed logic (OpenROAD) |
-| oip3 (stretch) | ≥ 24 | 22.13 (miss) | 21.58 (miss) | 23.26 (miss) | dBm | model |
-| pae_typical (stretch) | ≥ 30 | 22.43 (miss) | – | – | % | extracted core |
-| preamp_stability | ≥ 45 | 51.53 | 55.4 | 49.58 | deg | extracted core |
-| overdrive_high | ≥ 2 | 9.042 | 10.39 | 8.081 | dB | extracted core |
-| overdrive_low | ≥ 2 | 10.47 | 10.93 | 9.016 | dB | extracted core |
-| lv_stress | ≤ 1.6 | 1.738 (miss) | 1.499 | 2.043 (miss) | V | extracted core |
-| hv_stress | ≤ 3.0 | 2.148 | 1.741 | 2.398 | V | extracted core |
-| s11_high_slow_hot | ≤ -10 | – | -10.8 | – | dB | extracted core |
+| oip3 (stretch) | ≥ 24 | 22.05 (miss) | 21.59 (miss) | 23.19 (miss) | dBm | model |
+| pae_typical (stretch) | ≥ 30 | 21.58 (miss) | – | – | % | extracted core |
+| preamp_stability | ≥ 45 | 180 | 121.7 | 103.8 | deg | extracted core |
+| overdrive_high | ≥ 2 | 7.128 | 9.421 | 6.503 | dB | extracted core |
+| overdrive_low | ≥ 2 | 8.939 | 9.776 | 8.166 | dB | extracted core |
+| lv_stress | ≤ 1.6 | 1.499 | 1.317 | 2.007 (miss) | V | extracted core |
+| hv_stress | ≤ 3.0 | 2.142 | 1.76 | 2.401 | V | extracted core |
+| gain_dip_high | ≤ 1 | 0.4426 | 0.4402 | 0.3691 | dB | extracted core |
+| gain_dip_low | ≤ 1 | 0.0099 | 0.0925 | 0 | dB | extracted core |
+| stability_high | ≥ 1 | 1.015 | 1.013 | 1.017 |  | extracted core |
+| stability_low | ≥ 1 | 1.015 | 1.014 | 1.017 |  | extracted core |
+| s11_high_slow_hot | ≤ -10 | – | -8.732 (miss) | – | dB | extracted core |
 
 Rows marked (miss), the two stretch rows among them, are in `signoff/pending`
-with their reasons. The stretch
-rows gate nothing.
+with their reasons. The stretch rows gate nothing.
 
 The core's own configuration, `signoff/core.toml`, ended with `SIGNOFF PASS`
 in the same run (DRC, LVS, extraction, its row and its planted layout fault,
@@ -107,31 +108,28 @@ core at each corner (the transistors' figures are in the table above):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| small-signal gain, high / low range (dB) | 15.69 / 12.68 | 16.04 / 13.16 | 16.65 / 13.26 |
-| output 1 dB compression, high / low range (dBm) | 19.86 / 14.21 | 18.70 / 13.07 | 20.91 / 15.14 |
-| PAE at compression, high / low range (%) | 28.71 / 20.41 | 27.60 / 19.07 | 34.39 / 23.59 |
-| gain expansion, high / low range (dB) | 5.41 / 4.30 | 4.00 / 3.52 | 5.18 / 3.92 |
-| output IP3, high / low range (dBm) | 22.13 / 16.50 | 21.58 / 15.64 | 23.26 / 17.76 |
-| per-drain load, high / low range (Ω) | 29.67 / 48.69 | 30.35 / 49.29 | 28.99 / 47.37 |
-| output network efficiency, high / low range | 0.72 / 0.54 | 0.74 / 0.54 | 0.70 / 0.52 |
+| small-signal gain, high / low range (dB) | 15.69 / 10.75 | 16.21 / 11.32 | 16.87 / 11.94 |
+| output 1 dB compression, high / low range (dBm) | 19.77 / 14.11 | 18.44 / 12.79 | 20.85 / 15.10 |
+| PAE at compression, high / low range (%) | 23.64 / 14.72 | 21.80 / 12.89 | 28.27 / 17.42 |
+| gain expansion, high / low range (dB) | 5.85 / 5.56 | 4.12 / 4.33 | 5.85 / 5.22 |
+| output IP3, high / low range (dBm) | 22.05 / 16.35 | 21.59 / 15.46 | 23.19 / 17.44 |
+| per-drain load, high / low range (Ω) | 21.67 / 30.71 | 21.84 / 30.55 | 21.27 / 30.13 |
+| output network efficiency, high / low range | 0.55 / 0.35 | 0.56 / 0.35 | 0.54 / 0.35 |
 
 The model holds the transistors' compression within 1 dB at tt only
-(`model_agreement`, 0.963 dB). At slow_cold it places the high range's
-compression 3.4 dB above the transistors' (18.70 against 15.25 dBm). The
-model does not carry the swing of the source corners that, by the design
-notes' slow and cold entries, stops the high range's drains at that corner;
-that this accounts for the gap was not checked. At every corner its gain
-expansion is larger than the transistors'. The datasheet
-(`doc/datasheet.rst`) carries the same run's tables, its other figures and
-the plots of gain and PAE against output power and of the band, drawn by
-`scripts/plot_datasheet.py` from this run.
+(`model_agreement`, 0.054 dB). At slow_cold it places the high range's
+compression 2.7 dB above the transistors' (18.44 against 15.71 dBm), and at
+every corner its gain expansion is larger than the transistors'. The
+datasheet (`doc/datasheet.rst`) carries the same run's tables, its other
+figures and the plots of gain and PAE against output power and of the band,
+drawn by `scripts/plot_datasheet.py` from this run.
 
-In that run each bench took, per corner, 2 to 8 s (ac, loop), 14 to 20 s
-(prestab), 22 to 24 s (startup), 24 to 25 s (model), 86 to 93 s (func), 1.4
-to 3.6 s per seed (hd2) and 643 to 682 s (pstep, both ranges); agree took
-174 s at tt, the flow 59 s inside the driver's configuration and 86 s in
-`make flow`, the logic 0.2 s. The driver's configuration took 892 s and the
-core's 531 s beside it.
+In that run each bench took, per corner, 3 to 8 s (ac, loop, mu), 16 to 18 s
+(prestab), 20 to 34 s (startup), 24 to 28 s (model), 94 to 98 s (func), 1.6
+to 3.6 s per seed (hd2) and 669 to 770 s (pstep, both ranges); agree took
+175 s at tt, the flow 59 s inside the driver's configuration and 61 s in
+`make flow`, the logic 0.1 s. The driver's configuration took 1045 s and the
+core's 542 s beside it.
 
 ## The drawn core
 
