@@ -1178,8 +1178,9 @@ The stress at fast_hot follows the neutralising capacitance. In pstep dev
 runs at fast_hot with the wider preamp, ideal capacitors of 1.5 pF with
 0.75 nH sections gave 1.81 V, and 2.0 pF with 0.7 nH sections gave 1.55 V,
 which meets the row, but with 13.91 dB of small-signal gain at the first step,
-where the 1.5 pF design gives 14.89 dB and the in-band lowest of the ac
-testbench lies 1.4 dB lower still. The drawn 1.5 pF reads 1.96 V with
+against 14.89 dB for 1.5 pF in the same kind of run. In the CI run the drawn
+design's first step at fast_hot reads 15.01 dB against an in-band lowest of
+13.48 dB in the ac testbench, so 1 dB less would take that row under 13 dB. The drawn 1.5 pF reads 1.96 V with
 0.75 nH sections and 2.01 V with 0.735 nH, because the capacitor's bcs
 corner takes 10% off it at fast_hot. A larger capacitor would need its gain
 found elsewhere first, and the row stays pending.
