@@ -46,15 +46,6 @@ while round < 2
   let mup = (1 - mag(s22)^2)/(mag(s11 - delta*conj(s22)) + mag(s12*s21))
   let s22db = db(s22)
   let freq = real(frequency)
-  if round = 0
-    meas ac mu_high min mu
-    meas ac mup_high min mup
-    meas ac s22_high_db max s22db
-  else
-    meas ac mu_low min mu
-    meas ac mup_low min mup
-    meas ac s22_low_db max s22db
-  end
 
   * frequency of each smallest factor
   let mu_ghz = freq[0]/1e9
@@ -69,11 +60,19 @@ while round < 2
     end
     let k = k + 1
   end
+
+  * figures under the range's name
   if round = 0
+    meas ac mu_high min mu
+    meas ac mup_high min mup
+    meas ac s22_high_db max s22db
     let mu_high_ghz = mu_ghz
     let mup_high_ghz = mup_ghz
     print mu_high_ghz mup_high_ghz
   else
+    meas ac mu_low min mu
+    meas ac mup_low min mup
+    meas ac s22_low_db max s22db
     let mu_low_ghz = mu_ghz
     let mup_low_ghz = mup_ghz
     print mu_low_ghz mup_low_ghz

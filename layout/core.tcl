@@ -477,8 +477,7 @@ foreach device $pair_devices {
     } else {
         error "pair capacitor [dict get $device name] on $nets is no neutralisation capacitor (top plate on a drain)"
     }
-    lappend neutral_nodes [expr {[lindex $nets 1] in [list $port_xa $port_xb] &&
-        ([lindex $nets 0] eq $port_da) == ([lindex $nets 1] eq $port_xb) ? "antiphase" : "own"}]
+    lappend neutral_nodes [expr {([lindex $nets 0] eq $port_da) == ([lindex $nets 1] eq $port_xb) ? "antiphase" : "own"}]
 }
 if {($neutral_a eq "") != ($neutral_b eq "")} {
     error "pair has a neutralisation capacitor on one side only"
