@@ -36,8 +36,10 @@ while the small-signal gain falls by 4 to 5 dB.
 Every figure below is from the whole `.ci/run` made on a clean clone of
 commit dd1968f with an empty HOME, which ended with exit 0 after about 23
 minutes on this machine. Later commits change only documents and the pending
-list. A clean-clone `.ci/run` on a4adf04, after those commits, ended with exit
-0 after about 21 minutes with every row's value equal to these. The driver's rows are simulated on the merged extraction of the drawn
+list, except 7842730, which tidies the mu deck and a test in the core script
+without changing their output. Clean-clone `.ci/run`s on a4adf04 (about 21
+minutes) and on 7842730 (about 24 minutes) each ended with exit 0 and every
+row's value equal to these. The driver's rows are simulated on the merged extraction of the drawn
 core (`extracted core`), with the preamp, bias replica and op-amp from their
 schematics, the control decode from the routed netlist of kit cells that the
 OpenROAD flow writes, and every coil, decoupling, switch driver and output
