@@ -194,6 +194,17 @@ proc mos_unit {model wf l nf tie} {
     set yb [grid [expr {-$bh / 2 - $tap_gap - $tap_height}]]
     set yt [grid [expr {$bh / 2 + $tap_gap}]]
 
+    # Gate bars on the gate contacts, which the thick-oxide pmos draws
+    # 0.32 um inside its own n-well. Its bars sit 0.06 um higher still to keep
+    # 0.18 um of metal1 from the source and drain contacts (M1.b).
+    set bar [expr {$bh / 2}]
+    if {$model eq "sg13_hv_pmos"} {
+        select top cell
+        select area polycont
+        set bar [expr {[lindex [select bbox] 3] + 0.07}]
+        select clear
+    }
+
     load $name
     place $device 0 0
 
@@ -229,14 +240,18 @@ proc mos_unit {model wf l nf tie} {
     }
 
     # Gate bars joined across the unit
-    set bar [expr {$bh / 2}]
     rect metal1 [expr {-$ww / 2}] [expr {$bar - 0.25}] [expr {$ww / 2}] [expr {$bar - 0.05}]
     rect metal1 [expr {-$ww / 2}] [expr {-$bar + 0.05}] [expr {$ww / 2}] [expr {-$bar + 0.25}]
 
     # Body tap strip below the device
     set t0 $yb
     set t1 [expr {$yb + $tap_height}]
-    if {$pmos} {
+    if {$pmos && $hv} {
+        # Thick-oxide p+ needs twice the thin device's well enclosure (NW.c1)
+        rect nwell [expr {-$ww / 2 - 0.7}] [expr {$t0 - 0.7}] [expr {$ww / 2 + 0.7}] [expr {$yt + 0.1}]
+        rect hvnsd [expr {-$ww / 2}] $t0 [expr {$ww / 2}] $t1
+        rect hvnsc [expr {-$ww / 2 + 0.3}] [expr {$t0 + 0.3}] [expr {$ww / 2 - 0.3}] [expr {$t1 - 0.3}]
+    } elseif {$pmos} {
         rect nwell [expr {-$ww / 2 - 0.35}] [expr {$t0 - 0.35}] [expr {$ww / 2 + 0.35}] [expr {$yt - 0.3}]
         rect nsd [expr {-$ww / 2}] $t0 [expr {$ww / 2}] $t1
         rect nsc [expr {-$ww / 2 + 0.3}] [expr {$t0 + 0.3}] [expr {$ww / 2 - 0.3}] [expr {$t1 - 0.3}]
@@ -497,8 +512,25 @@ if {$neutral_a ne ""} {
     }
 }
 
-set pullup [find_device $switch_devices sg13_lv_pmos 0 cg]
+set pullup [find_device $switch_devices sg13_hv_pmos 0 cg]
 set pulldown [find_device $switch_devices sg13_lv_nmos 0 cg]
+
+# Level shifter: latch pmos and input nmos on each of its two outputs
+set shift_b [lindex [dict get $pullup nets] 1]
+set latch_a [find_device $switch_devices sg13_lv_pmos 0 $shift_b]
+set shift [lindex [dict get $latch_a nets] 1]
+set latch_b [find_device $switch_devices sg13_lv_pmos 0 $shift]
+set input_a [find_device $switch_devices sg13_lv_nmos 0 $shift_b]
+set input_b [find_device $switch_devices sg13_lv_nmos 0 $shift]
+if {[lindex [dict get $latch_b nets] 1] ne $shift_b} {
+    error "level shifter pmos are not cross-coupled"
+}
+set rail_high [lindex [dict get $pullup nets] 2]
+foreach device [list $latch_a $latch_b] {
+    if {[lindex [dict get $device nets] 2] ne $rail_high} {
+        error "level shifter pmos [dict get $device name] is not on the pull-up's rail $rail_high"
+    }
+}
 set gate_cap [find_device $switch_devices cap_cmim 0 cg]
 
 # Each primary short: a chain of HV switches between two capacitors to the drains,
@@ -566,6 +598,10 @@ device_block source_block $common_source 1
 set tie_source 1
 device_block pullup_block $pullup 1
 device_block pulldown_block $pulldown 1
+device_block latch_a_block $latch_a 1
+device_block latch_b_block $latch_b 1
+device_block input_a_block $input_a 1
+device_block input_b_block $input_b 1
 set tie_source 0
 cap_block gate_cap_row $gate_cap
 if {$neutral_a ne ""} {cap_block neutral_row $neutral_a}
@@ -592,13 +628,22 @@ set hv_bottom [expr {$hv_y - [value cascode_block y1]}]
 set hv_top_rail [expr {$hv_y}]
 set cs_bottom [expr {$cs_y + [value source_block y0]}]
 
-# Centre: inverter and gate capacitor inside the ring, risers down the gap between the halves
-set inverter_height [expr {max([value pullup_block y1] - [value pullup_block y0], [value pulldown_block y1] - [value pulldown_block y0])}]
+# Centre: driver row and gate capacitor inside the ring, risers down the gap between the halves
+# The pull-up and pull-down sit either side of the centre line, the level
+# shifter's pmos beyond the pull-up and its nmos beyond the pull-down.
+set left_blocks {pullup_block latch_a_block latch_b_block}
+set right_blocks {pulldown_block input_a_block input_b_block}
+set inverter_height 0.0
+foreach part [concat $left_blocks $right_blocks] {
+    set inverter_height [expr {max($inverter_height, [value $part y1] - [value $part y0])}]
+}
+set track_pitch 4.0
 set center_width 28.0
 set cg_y [expr {$hv_y - [value cascode_block height] / 2.0}]
 set inverter_bottom 12.0
 set inverter_top [expr {$inverter_bottom + $inverter_height}]
-set gate_cap_bottom [expr {$inverter_top + 14.0}]
+set track_base [expr {$inverter_top + 3.0}]
+set gate_cap_bottom [expr {$track_base + 4.0 * $track_pitch + 4.0}]
 
 set bottom [expr {min($hv_bottom, $cs_bottom)}]
 set s1 [expr {$bottom - $band_gap}]
@@ -736,26 +781,48 @@ load sector
 place half 0 0
 place half $side 0 h
 
-set pullup_x [expr {$center - 5.0 - [value pullup_block x1]}]
-set pulldown_x [expr {$center + 5.0 - [value pulldown_block x0]}]
-set pullup_y [expr {$inverter_top - [value pullup_block y1]}]
-set pulldown_y [expr {$inverter_top - [value pulldown_block y1]}]
-place pullup_block $pullup_x $pullup_y
-place pulldown_block $pulldown_x $pulldown_y
+set block_space 4.0
+set edge [expr {$center - 5.0}]
+foreach part $left_blocks {
+    set x [expr {$edge - [value $part x1]}]
+    set at($part) [list $x [expr {$inverter_top - [value $part y1]}]]
+    place $part {*}$at($part)
+    set edge [expr {$x + [value $part x0] - $block_space}]
+}
+set left_edge [expr {$edge + $block_space}]
+set edge [expr {$center + 5.0}]
+foreach part $right_blocks {
+    set x [expr {$edge - [value $part x0]}]
+    set at($part) [list $x [expr {$inverter_top - [value $part y1]}]]
+    place $part {*}$at($part)
+    set edge [expr {$x + [value $part x1] + $block_space}]
+}
+set right_edge [expr {$edge - $block_space}]
 
-# Inverter output to the cascode gate rail and the gate capacitor
+# Rectangle of a placed block's bus or gate rail
+proc placed {block key} {
+    lassign $::at($block) x y
+    lassign [value $block $key] x0 y0 x1 y1
+    return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}
+proc middle {block key} {
+    lassign [placed $block $key] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+# Driver output to the cascode gate rail and the gate capacitor
 set out0 [expr {$inverter_top - $bus_height}]
-rect metal5 $pullup_x $out0 [expr {$pulldown_x + [value pulldown_block width]}] $inverter_top
+rect metal5 [lindex [placed pullup_block drain] 0] $out0 [lindex [placed pulldown_block drain] 2] $inverter_top
 stack metal3 metal6 [expr {$center - 2.0}] $out0 [expr {$center + 2.0}] $inverter_top
 rect metal3 [expr {$center - 1.0}] [expr {$cg_y - 1.0}] [expr {$center + 1.0}] $out0
 set gate_cap_x [expr {$center - [value gate_cap_row width] / 2.0}]
 place gate_cap_row $gate_cap_x $gate_cap_bottom
 rect metal6 [expr {$center - 2.0}] $out0 [expr {$center + 2.0}] [expr {$gate_cap_bottom + [value gate_cap_row middle]}]
 
-# Inverter input
-set input_y [expr {$pullup_y + [value pullup_block height] / 2.0}]
-rect metal2 [expr {$pullup_x + [value pullup_block width] + 0.4}] [expr {$input_y - 1.0}] \
-    [expr {$pulldown_x - 0.4}] [expr {$input_y + 1.0}]
+# Pull-down gate from the centre line
+lassign [placed pulldown_block gate_left] gx0 gy0 gx1 gy1
+set input_y [expr {($gy0 + $gy1) / 2.0}]
+rect metal2 [expr {$center - 0.75}] [expr {$input_y - 1.0}] $gx0 [expr {$input_y + 1.0}]
 
 # Lanes of the control nets, from the channel to the outer edge
 proc lane_x {index} {
@@ -784,30 +851,85 @@ proc channel_y {net} {
     return [expr {$channel_top - 4.0 * [lsearch $lane_nets $net]}]
 }
 
-set inverter_input [lindex [dict get $pullup nets] 1]
-set inverter_high [lindex [dict get $pullup nets] 2]
+set pulldown_gate [lindex [dict get $pulldown nets] 1]
+set inverter_high $rail_high
 set inverter_low [lindex [dict get $pulldown nets] 2]
-rect metal2 [expr {$center - 0.75}] [channel_y $inverter_input] [expr {$center + 0.75}] $input_y
-jog $inverter_input $center [channel_y $inverter_input]
+rect metal2 [expr {$center - 0.75}] [channel_y $pulldown_gate] [expr {$center + 0.75}] $input_y
+jog $pulldown_gate $center [channel_y $pulldown_gate]
 
-set high_x [expr {$pullup_x + [value pullup_block width] / 2.0}]
-set low_x [expr {$pulldown_x + [value pulldown_block width] / 2.0}]
-set high_bus [expr {$pullup_y + [value pullup_block y0]}]
-set low_bus [expr {$pulldown_y + [value pulldown_block y0]}]
-rect metal5 [expr {$high_x - 1.5}] [expr {$high_bus - 8.0}] [expr {$high_x + 1.5}] [expr {$high_bus + 1.0}]
-rect metal5 [expr {$low_x - 1.5}] [expr {$low_bus - 8.0}] [expr {$low_x + 1.5}] [expr {$low_bus + 1.0}]
-stack metal2 metal5 [expr {$high_x - 1.5}] [expr {$high_bus - 8.0}] [expr {$high_x + 1.5}] [expr {$high_bus - 5.0}]
-stack metal2 metal5 [expr {$low_x - 1.5}] [expr {$low_bus - 8.0}] [expr {$low_x + 1.5}] [expr {$low_bus - 5.0}]
-rect metal2 [expr {$high_x - 0.75}] [channel_y $inverter_high] [expr {$high_x + 0.75}] [expr {$high_bus - 5.0}]
-rect metal2 [expr {$low_x - 0.75}] [channel_y $inverter_low] [expr {$low_x + 0.75}] [expr {$low_bus - 5.0}]
+# Sources down to a strap on each side, each strap down to its lane
+set row_bottom $inverter_top
+foreach part [concat $left_blocks $right_blocks] {
+    set row_bottom [expr {min($row_bottom, [lindex [placed $part source] 1])}]
+}
+set strap1 [expr {$row_bottom - 5.0}]
+set strap0 [expr {$strap1 - 3.0}]
+set high_x [middle pullup_block source]
+set low_x [middle pulldown_block source]
+foreach part [concat $left_blocks $right_blocks] {
+    set x [middle $part source]
+    rect metal5 [expr {$x - 1.5}] $strap0 [expr {$x + 1.5}] [expr {[lindex [placed $part source] 1] + 1.0}]
+}
+rect metal5 [expr {[middle [lindex $left_blocks end] source] - 1.5}] $strap0 [expr {$high_x + 1.5}] $strap1
+set low_tab [expr {$right_edge + 3.0}]
+rect metal5 $low_x $strap0 [expr {$low_tab + 1.5}] $strap1
+stack metal2 metal5 [expr {$high_x - 1.5}] $strap0 [expr {$high_x + 1.5}] $strap1
+stack metal2 metal5 [expr {$low_x - 1.5}] $strap0 [expr {$low_x + 1.5}] $strap1
+rect metal2 [expr {$high_x - 0.75}] [channel_y $inverter_high] [expr {$high_x + 0.75}] $strap1
+rect metal2 [expr {$low_x - 0.75}] [channel_y $inverter_low] [expr {$low_x + 0.75}] $strap1
 jog $inverter_high $high_x [channel_y $inverter_high]
 jog $inverter_low $low_x [channel_y $inverter_low]
 
-# Gate capacitor bottom plate to the low rail
-set cap_right [expr {$gate_cap_x + [value gate_cap_row width]}]
-set low_tab [expr {$low_x + 6.0}]
-rect metal5 [expr {$low_tab - 1.5}] [expr {$low_bus - 8.0}] [expr {$low_tab + 1.5}] [expr {$gate_cap_bottom + 1.0}]
-rect metal5 [expr {$low_x - 1.5}] [expr {$low_bus - 8.0}] [expr {$low_tab + 1.5}] [expr {$low_bus - 5.0}]
+# Gate capacitor bottom plate to the low strap
+rect metal5 [expr {$low_tab - 1.5}] $strap0 [expr {$low_tab + 1.5}] [expr {$gate_cap_bottom + 1.0}]
+
+# Level shifter tracks on metal3 above the row
+# Each track joins drain buses (risers on metal5) and gate rails (risers on
+# metal2). Risers to an upper track cross the lower ones on their own metal.
+proc track_y {index} {return [expr {$::track_base + $::track_pitch * $index}]}
+proc drain_to_track {block index} {
+    set x [middle $block drain]
+    set y [track_y $index]
+    rect metal5 [expr {$x - 1.5}] [expr {[lindex [placed $block drain] 3] - 1.0}] [expr {$x + 1.5}] [expr {$y + 1.0}]
+    stack metal3 metal5 [expr {$x - 1.5}] [expr {$y - 1.0}] [expr {$x + 1.5}] [expr {$y + 1.0}]
+    return $x
+}
+proc rail_to_track {block side index} {
+    lassign [placed $block gate_$side] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [track_y $index]
+    rect metal2 $x0 $y1 $x1 [expr {$y + 0.8}]
+    rect metal2 [expr {$x - 0.75}] [expr {$y - 0.8}] [expr {$x + 0.75}] [expr {$y + 0.8}]
+    rect via2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    return $x
+}
+proc track {index points} {
+    set y [track_y $index]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$points] - 1.5}] [expr {$y - 1.0}] \
+        [expr {[tcl::mathfunc::max {*}$points] + 1.5}] [expr {$y + 1.0}]
+}
+track 0 [list [drain_to_track latch_a_block 0] [drain_to_track input_a_block 0] \
+    [rail_to_track pullup_block left 0] [rail_to_track latch_b_block left 0]]
+track 1 [list [drain_to_track latch_b_block 1] [drain_to_track input_b_block 1] \
+    [rail_to_track latch_a_block left 1]]
+
+# Input gates: one from a drop of its own beside the centre line, the other
+# from the pull-down's gate
+set input_a_gate [lindex [dict get $input_a nets] 1]
+set input_b_gate [lindex [dict get $input_b nets] 1]
+set drop_x [expr {$center - 3.0}]
+foreach {gate index part} [list $input_a_gate 2 input_a_block $input_b_gate 3 input_b_block] {
+    set x [rail_to_track $part right $index]
+    if {$gate eq $pulldown_gate} {
+        track $index [list $x [rail_to_track pulldown_block right $index]]
+        continue
+    }
+    set y [track_y $index]
+    rect metal2 [expr {$drop_x - 0.75}] [channel_y $gate] [expr {$drop_x + 0.75}] [expr {$y + 0.8}]
+    rect via2 [expr {$drop_x - 0.5}] [expr {$y - 0.5}] [expr {$drop_x + 0.5}] [expr {$y + 0.5}]
+    jog $gate $drop_x [channel_y $gate]
+    track $index [list $x $drop_x]
+}
 
 # Neutralisation capacitors
 # Each lies on a cascode-node bus beside the centre with its bottom plate merged
@@ -832,8 +954,7 @@ if {$neutral_a ne ""} {
     set riser 6.0
 
     # Capacitors 3 um clear of the inverter and its rails, on both sides alike
-    set reach [expr {max($center - $pullup_x - [value pullup_block x0], $center - $high_x + 1.5,
-        $pulldown_x + [value pulldown_block x1] - $center, $low_tab + 1.5 - $center)}]
+    set reach [expr {max($center - $left_edge, $low_tab + 1.5 - $center)}]
     set neutral_x [expr {$center + $reach + 3.0}]
     set neutral_y [expr {$band0 - 0.5}]
     set neutral_top [expr {$neutral_y + [value neutral_row height]}]
@@ -1015,7 +1136,7 @@ foreach {port band} $ring_bands {
     rect metal3 $corner_x $r0 [expr {$corner_x - $r0}] $r1
     rect metal3 [expr {$corner_x - $r1}] $r0 [expr {$corner_x - $r0}] 0
 }
-foreach port {vdd vss} {
+foreach port {vcg vdd vss} {
     if {[dict exists $ring_bands $port]} {
         lassign [dict get $ring_bands $port] r0 r1
         stack metal3 metal7 [expr {$corner_x - $r1}] [expr {$supply_y - 4.0}] [expr {$corner_x - $r0}] $supply_y

@@ -9,10 +9,12 @@ LAYOUT_NETLISTS := build/xschem/pp_pair.spice build/xschem/range_switch.spice sp
 layout: build/layout/core.gds build/layout/core_schematic.spice
 
 # Draw the core from the netlists' sizes
+# Magic exits 0 after an error in the script, so its log is checked as well.
 build/layout/core.gds: layout/core.tcl $(LAYOUT_NETLISTS)
 	@mkdir -p build/layout
 	@echo "layout core"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/core.log 2>&1 || { cat build/layout/core.log; exit 1; }
+	@! grep '^Error parsing' build/layout/core.log || { rm -f $@; exit 1; }
 	@grep '^layout:' build/layout/core.log
 
 layout-schematic: build/layout/core_schematic.spice

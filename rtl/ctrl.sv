@@ -3,6 +3,7 @@
 module ctrl (
   input  logic en,
   input  logic range_hi,
+  input  logic rail_ok,
   output logic on1,
   output logic on1_b,
   output logic on2,
@@ -11,21 +12,25 @@ module ctrl (
   output logic on3_b,
   output logic on4,
   output logic on4_b,
-  output logic bias_en
+  output logic bias_en,
+  output logic rail_en
 );
 
+  logic ready;
   logic pairs_on;
   logic range_on;
 
-  // Enable: bias, pairs 1 and 3
-  // The bias leads the core without any order here: bias_en and the pairs rise together, but the
-  // op-amp holds the core's gate bias at vss while disabled and ramps it within 1 us of enable.
-  assign bias_en  = en;
-  assign pairs_on = en;
+  // Enable order: rail, then bias loop and pairs
+  // Nothing but the rail may start before rail_ok, because a pair whose cascode gate is not up
+  // cannot conduct and the replica would wind the bias loop up against it.
+  assign rail_en  = en;
+  assign ready    = en & rail_ok;
+  assign bias_en  = ready;
+  assign pairs_on = ready;
 
   // Range: pairs 2 and 4 follow range_hi while enabled
-  // With en low this is 0 whatever range_hi is, so an undriven range_hi gives no unknown output.
-  assign range_on = en & range_hi;
+  // With en low this is 0 whatever range_hi or rail_ok is, so an undriven input gives no unknown output.
+  assign range_on = ready & range_hi;
 
   // Pair lines and complements
   // A pair needs no order against its short: one on_b line pulls its cascode gate down and closes

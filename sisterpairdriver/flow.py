@@ -11,7 +11,7 @@ from .command import ROOT, BenchError, run_folder, run_tool, tool
 
 DESIGN = ROOT / "flow" / "ctrl"
 PLATFORM = "ihp-sg13g2"
-PORTS = ("en", "range_hi", "on1", "on1_b", "on2", "on2_b", "on3", "on3_b", "on4", "on4_b", "bias_en")
+PORTS = ("en", "range_hi", "rail_ok", "on1", "on1_b", "on2", "on2_b", "on3", "on3_b", "on4", "on4_b", "bias_en", "rail_en")
 FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8", "sg13g2_decap_4", "sg13g2_decap_8")
 RULES = ("max slew", "max capacitance", "max fanout")
 FLOW_MINUTES = 20

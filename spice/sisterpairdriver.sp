@@ -8,14 +8,15 @@
 .include $ROOT/spice/ring.sp
 .include $ROOT/spice/decap.sp
 .include $ROOT/spice/switch_driver.sp
+.include $ROOT/spice/cg_rail.sp
 
 * RF chain: everything but the control decode and the bias loop, so that
 * the loop bench can open the loop at the op-amp input around the same chain.
 .subckt rf_chain rfin_p rfin_n rfout_p rfout_n ipre vg
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd vss
 
 * preamp and its centre-tapped load
-xpre rfin_p rfin_n pre_p pre_n ipre vdd vss preamp
+xpre rfin_p rfin_n pre_p pre_n ipre vdd vss vcg preamp
 xload pre_p pre_n vdd coil_ct l=2n $ tunes the 320-unit cascode drains with the gate network
 
 * gate network
@@ -26,7 +27,7 @@ xcore g1a g1b g2a g2b g3a g3b g4a g4b
 + d1a d1b d2a d2b d3a d3b d4a d4b
 + x1a x1b x2a x2b x3a x3b x4a x4b
 + c12 c23 c34 c41
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss core
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd vss core
 xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
 xring c12 c23 c34 c41 vss ring
 xdat d1a d1b d2a d2b d3a d3b d4a d4b vdd rfout_p rfout_n dat
@@ -36,7 +37,10 @@ xdecap vdd vss decap
 .subckt sisterpairdriver rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss
 
 * control
-xctrl en range_hi on1 lb1 on2 lb2 on3 lb3 on4 lb4 bias_en vdd vss ctrl
+xctrl en range_hi rail_ok on1 lb1 on2 lb2 on3 lb3 on4 lb4 bias_en rail_en vdd vss ctrl
+
+* cascode-gate rail
+xrail rail_en irail vcg rail_ok vdd vss cg_rail
 
 * drivers of the range switches' on_b lines
 xdrv1 lb1 on1_b vdd vss switch_driver
@@ -45,10 +49,12 @@ xdrv3 lb3 on3_b vdd vss switch_driver
 xdrv4 lb4 on4_b vdd vss switch_driver
 
 * bias
-xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
+* The mirrors run from rail_en, because the rail takes its reference from them. The op-amp
+* holds the gates at vss until bias_en.
+xbias iref rail_en vrep ipre vdd vss vg vref ib vcg irail bias_replica
 xamp vrep vref vg bias_en ib vdd vss opamp
 
 * RF chain
 xrf rfin_p rfin_n rfout_p rfout_n ipre vg
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss rf_chain
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd vss rf_chain
 .ends sisterpairdriver

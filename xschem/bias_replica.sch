@@ -14,6 +14,8 @@ C {devices/iopin.sym} 600 -120 0 0 {name=p5 lab=vss}
 C {devices/ipin.sym} 720 -120 0 0 {name=p6 lab=vg}
 C {devices/opin.sym} 840 -120 0 0 {name=p7 lab=vref}
 C {devices/opin.sym} 960 -120 0 0 {name=p8 lab=ib}
+C {devices/ipin.sym} 1080 -120 0 0 {name=p9 lab=vcg}
+C {devices/opin.sym} 1200 -120 0 0 {name=p10 lab=irail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MI0A w=10u l=4u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l1 sig_type=std_logic lab=m0}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -68,6 +70,12 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l34 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {1 x MP0: op-amp bias 20 uA} 1540 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 550 0 0 {name=MP3 w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 580 0 0 {name=l46 sig_type=std_logic lab=irail}
+C {devices/lab_pin.sym} 1480 550 0 0 {name=l47 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1520 520 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 550 0 0 {name=l49 sig_type=std_logic lab=vdd}
+T {1 x MP0: rail reference 20 uA, on with en ahead of the loop} 1540 595 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MR1 w=60u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 370 0 0 {name=l37 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l38 sig_type=std_logic lab=vg}
@@ -76,10 +84,10 @@ C {devices/lab_pin.sym} 1920 400 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {core CS / 30: 6 fingers of 10u, 117 uA for 3.3 mA per core device} 1940 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 700 0 0 {name=MR2 w=400u l=0.45u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l41 sig_type=std_logic lab=vrep}
-C {devices/lab_pin.sym} 280 700 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l42 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l43 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 320 700 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {core cascode / 30: 40 fingers of 10u, gate at vdd} 340 745 0 0 0.15 0.15 {}
+T {core cascode / 30: 40 fingers of 10u, gate on the core's rail so the replica sees the core's cascode node} 340 745 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 700 700 0 0 {name=RREF w=1u l=287u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 670 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 730 0 0 {name=l46 sig_type=std_logic lab=vref}

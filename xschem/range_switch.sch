@@ -10,17 +10,44 @@ C {ipin.sym} 0 30 0 0 {name=p2 lab=on_b}
 C {opin.sym} 0 60 0 0 {name=p3 lab=cg}
 C {iopin.sym} 0 90 0 0 {name=p4 lab=da}
 C {iopin.sym} 0 120 0 0 {name=p5 lab=db}
+C {iopin.sym} 0 135 0 0 {name=p10 lab=vcg}
 C {iopin.sym} 0 150 0 0 {name=p6 lab=vdd}
+T {no device here uses vdd since the driver moved to vcg. The port stays so the core keeps one wiring} 40 150 0 0 0.2 0.2 {}
 C {iopin.sym} 0 180 0 0 {name=p7 lab=vss}
 C {ipin.sym} 0 210 0 0 {name=p8 lab=trim}
 C {ipin.sym} 0 240 0 0 {name=p9 lab=trim_b}
 T {cascode gate driver} 260 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M1 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pulls cg to vdd in well under 100 ns through the decoupling} 340 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -90 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 280 -60 0 0 {name=l2 lab=on_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -60 0 0 {name=M1 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 um charges the 18 pF decoupling from 0 V to 95% of a 1.3 V vcg in about 240 ns at slow_cold and 130 ns at fast_hot. The slow edge eases the droop of vcg when pairs switch on} 340 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -90 0 1 {name=l1 lab=vcg}
+C {lab_pin.sym} 280 -60 0 0 {name=l2 lab=shift_b}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=cg}
-C {lab_pin.sym} 320 -60 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 320 -60 0 1 {name=l4 lab=vcg}
+T {level shifter to vcg} 260 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 340 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {LV, since vcg stays under 1.5 V. Long and weak, so the inputs flip the latch from a 1.08 V supply, and its low threshold holds shift_b at vcg early in the ramp of vcg} 340 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 310 0 1 {name=l41 lab=vcg}
+C {lab_pin.sym} 280 340 0 0 {name=l42 lab=shift}
+C {lab_pin.sym} 320 370 0 1 {name=l43 lab=shift_b}
+C {lab_pin.sym} 320 340 0 1 {name=l44 lab=vcg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 340 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M6} 640 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 310 0 1 {name=l45 lab=vcg}
+C {lab_pin.sym} 580 340 0 0 {name=l46 lab=shift_b}
+C {lab_pin.sym} 620 370 0 1 {name=l47 lab=shift}
+C {lab_pin.sym} 620 340 0 1 {name=l48 lab=vcg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum length leaks least when off (about 12 nA at fast_hot) and far outdrives M6 and M7} 340 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 450 0 1 {name=l49 lab=shift_b}
+C {lab_pin.sym} 280 480 0 0 {name=l50 lab=on}
+C {lab_pin.sym} 320 510 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 320 480 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M8} 640 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 450 0 1 {name=l53 lab=shift}
+C {lab_pin.sym} 580 480 0 0 {name=l54 lab=on_b}
+C {lab_pin.sym} 620 510 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 620 480 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds cg at vss, so the pair carries no current} 340 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=cg}

@@ -7,10 +7,12 @@ current_design ctrl
 create_clock -name vclk -period 20.0
 
 # Inputs
-# Register clock-to-output and wiring to the pins, driven as a kit buffer
-set_input_delay -max 4.0 -clock vclk [get_ports {en range_hi}]
-set_input_delay -min 1.0 -clock vclk [get_ports {en range_hi}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en range_hi}]
+# Register clock-to-output and wiring to the pins, driven as a kit buffer. rail_ok comes from the
+# rail's comparator, whose output inverter is no stronger than a kit buffer, and is timed the same
+# way although it has no clock.
+set_input_delay -max 4.0 -clock vclk [get_ports {en range_hi rail_ok}]
+set_input_delay -min 1.0 -clock vclk [get_ports {en range_hi rail_ok}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en range_hi rail_ok}]
 
 # Outputs
 # The range switches have no setup time. Each on_b line drives a switch_driver, whose input drew
@@ -23,7 +25,7 @@ set_output_delay -min 0.0 -clock vclk [all_outputs]
 set_load 0.015 [get_ports {on1_b on2_b on3_b on4_b}]
 set_load 0.7 [get_ports {on1 on3 on4}]
 set_load 2.3 [get_ports on2]
-set_load 0.02 [get_ports bias_en]
+set_load 0.02 [get_ports {bias_en rail_en}]
 
 # Derate
 set_timing_derate -early 0.95
