@@ -2,6 +2,7 @@ small-signal gain and input match
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
+.include $ROOT/benches/rail_hold.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 1 0
@@ -11,6 +12,9 @@ vsrc_n src_n 0 dc 0 ac 1 180
 * at the drains and biased at the driver's gate voltage, so that the load
 * angle is referred to the drain current and not to the gate drive.
 vtvdd tvdd 0 {vdd}
+* regulated cascode-gate rail of the test core
+.param vcg_bench=1.3
+vtvcg tvcg 0 {vcg_bench}
 vtvg tvg 0 0.5
 vton ton 0 {vdd}
 vtonb tonb 0 0
@@ -20,7 +24,7 @@ xtcore tvg tvg tvg tvg tvg tvg tvg tvg
 + td1a td1b td2a td2b td3a td3b td4a td4b
 + tx1a tx1b tx2a tx2b tx3a tx3b tx4a tx4b
 + tc12 tc23 tc34 tc41
-+ ton tonb ton2 ton2b ton tonb ton2 ton2b tvdd 0 core
++ ton tonb ton2 ton2b ton tonb ton2 ton2b tvcg tvdd 0 core
 xtxnode tx1a tx1b tx2a tx2b tx3a tx3b tx4a tx4b xnode
 xtring tc12 tc23 tc34 tc41 0 ring
 xtdat td1a td1b td2a td2b td3a td3b td4a td4b tvdd tout_p tout_n dat
@@ -38,8 +42,16 @@ it4b 0 td4b dc 0 ac 1 180
 .control
 set num_threads=1
 
-* bias the test core at the driver's gate voltage
+* stop unless the rail settled inside its window
 op
+let vcg_start_v = v(xdut.vcg)
+echo "vcg_start_v = $&vcg_start_v"
+if vcg_start_v < 1.2 | vcg_start_v > 1.45
+  echo "the cascode-gate rail is outside its window"
+  quit 1
+end
+
+* bias the test core at the driver's gate voltage
 let vgq = v(xdut.vg)
 alter vtvg dc = vgq
 

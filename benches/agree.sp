@@ -7,6 +7,7 @@ high-range stepped-power compression for the model's agreement
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
+.include $ROOT/benches/rail_start.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 
@@ -21,7 +22,7 @@ bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 
 .options method=gear reltol=1e-4
 .save v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
-+ v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss)
++ v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss) v(xdut.vcg)
 + v(xdut.xrf.d1a) v(xdut.xrf.d1b) v(xdut.xrf.d2a) v(xdut.xrf.d2b) v(xdut.xrf.d3a) v(xdut.xrf.d3b) v(xdut.xrf.d4a) v(xdut.xrf.d4b)
 + v(xdut.xrf.pre_p) v(xdut.xrf.pre_n)
 + l.xdut.xrf.xdat.lp1a#branch l.xdut.xrf.xdat.lp1b#branch l.xdut.xrf.xdat.lp2a#branch l.xdut.xrf.xdat.lp2b#branch
@@ -43,6 +44,14 @@ set num_threads=1
 
   * stepped transient
   tran 5p 163.8n 0 5p
+
+  * stop unless the rail started inside its window
+  let vcg_start_v = v(xdut.vcg)[0]
+  echo "vcg_start_v = $&vcg_start_v"
+  if vcg_start_v < 1.2 | vcg_start_v > 1.45
+    echo "the cascode-gate rail is outside its window"
+    quit 1
+  end
 
   * drains, preamp, network and ring currents under the measurement's names
   let d1a = v(xdut.xrf.d1a)

@@ -4,6 +4,9 @@ core drain current at the knee
 * its width or a strap shows as the lowest drain current.
 .param vgate=1.1 vknee=0.3
 vsup vdd 0 {vdd}
+* regulated cascode-gate rail, settled
+.param vcg_bench=1.3
+vvcg vcg 0 {vcg_bench}
 vgate g 0 {vgate}
 vknee k 0 {vknee}
 vd1a k d1a 0
@@ -18,7 +21,7 @@ xcore g g g g g g g g
 + d1a d1b d2a d2b d3a d3b d4a d4b
 + x1a x1b x2a x2b x3a x3b x4a x4b
 + 0 0 0 0
-+ vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 core
++ vdd 0 vdd 0 vdd 0 vdd 0 vcg vdd 0 core
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

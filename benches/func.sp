@@ -4,16 +4,25 @@ whole driver at a small tone
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
+.include $ROOT/benches/rail_start.sp
 .param amp=0.01
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 sin(0 {amp} 2.45g)
 vsrc_n src_n 0 sin(0 {-amp} 2.45g)
 .options method=gear reltol=1e-4
-.save v(rfout_p) v(rfout_n) v(src_p) v(src_n) i(vvdd)
+.save v(rfout_p) v(rfout_n) v(src_p) v(src_n) i(vvdd) v(xdut.vcg)
 .control
 set num_threads=1
 tran 2p 40.816n 0 2p
+
+* stop unless the rail started inside its window
+let vcg_start_v = v(xdut.vcg)[0]
+echo "vcg_start_v = $&vcg_start_v"
+if vcg_start_v < 1.2 | vcg_start_v > 1.45
+  echo "the cascode-gate rail is outside its window"
+  quit 1
+end
 
 * last ten cycles
 let vout = v(rfout_p)-v(rfout_n)

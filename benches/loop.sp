@@ -20,19 +20,35 @@ rlp rfout_p 0 50
 rln rfout_n 0 50
 
 * driver blocks
-xctrl en range_hi on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en vdd vss ctrl
-xbias iref bias_en vrep ipre vdd vss vg vref ib bias_replica
+xctrl en range_hi rail_ok on1 on1_b on2 on2_b on3 on3_b on4 on4_b bias_en rail_en vdd vss ctrl
+xrail rail_en irail vcg rail_ok vdd vss cg_rail
+xbias iref rail_en vrep ipre vdd vss vg vref ib vcg irail bias_replica
 xamp inp vref vg bias_en ib vdd vss opamp
 xrf rfin_p rfin_n rfout_p rfout_n ipre vg
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd vss rf_chain
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd vss rf_chain
 
 * loop break at the op-amp input
 lbrk vrep inp 1e6
 cbrk inp brk 1
 vbrk brk 0 dc 0 ac 1
 
+* pump reservoir held, as in benches/rail_hold.sp
+vpump_hold xrail.vpump vss {1.9*vdd}
+
 .control
 set num_threads=1
+
+* stop unless the rail settled inside its window
+op
+let vcg_start_v = v(vcg)
+echo "vcg_start_v = $&vcg_start_v"
+if vcg_start_v < 1.2 | vcg_start_v > 1.45
+  echo "the cascode-gate rail is outside its window"
+  quit 1
+end
+
+* the loop's counter in the constant plot, which every later plot sees
+setplot const
 let round = 0
 while round < 2
 

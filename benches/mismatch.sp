@@ -12,6 +12,9 @@ pair imbalance of the core
 
 * supply and control
 vvdd vdd 0 {vdd}
+* regulated cascode-gate rail, settled
+.param vcg_bench=1.3
+vvcg vcg 0 {vcg_bench}
 von1 on1 0 {vdd}
 von2 on2 0 {vdd}
 von3 on3 0 {vdd}
@@ -40,7 +43,7 @@ xcore ga gb ga gb ga gb ga gb
 + d1a d1b d2a d2b d3a d3b d4a d4b
 + x1a x1b x2a x2b x3a x3b x4a x4b
 + 0 0 0 0
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd 0 core
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd 0 core
 xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
 
 * gate network into the gates of a second core, drains and corners at ac ground
@@ -51,7 +54,7 @@ xload h1a h1b h2a h2b h3a h3b h4a h4b
 + vdd vdd vdd vdd vdd vdd vdd vdd
 + y1a y1b y2a y2b y3a y3b y4a y4b
 + 0 0 0 0
-+ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vdd 0 core
++ on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd 0 core
 xynode y1a y1b y2a y2b y3a y3b y4a y4b xnode
 
 .control

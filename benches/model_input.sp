@@ -10,6 +10,7 @@ model input network
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
+.include $ROOT/benches/rail_hold.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 0.5 0
@@ -28,6 +29,12 @@ while round < 2
 
   * dc path of device 1a, supply current and core current
   op
+  let vcg_start_v = v(xdut.vcg)
+  echo "vcg_start_$range = $&vcg_start_v"
+  if vcg_start_v < 1.2 | vcg_start_v > 1.45
+    echo "the cascode-gate rail is outside its window"
+    quit 1
+  end
   let vgate = v(xdut.xrf.g1a)
   let vsource = v(xdut.xrf.c41)
   let vdrain = v(xdut.xrf.d1a)

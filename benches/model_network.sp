@@ -12,6 +12,9 @@ model output network
 .include $ROOT/spice/dat.sp
 .param vgd=0.45
 vsup vdd 0 {vdd}
+* regulated cascode-gate rail, settled
+.param vcg_bench=1.3
+vvcg vcg 0 {vcg_bench}
 vgt g 0 {vgd}
 von on 0 {vdd}
 vonb onb 0 0
@@ -21,7 +24,7 @@ xcore g g g g g g g g
 + d1a d1b d2a d2b d3a d3b d4a d4b
 + x1a x1b x2a x2b x3a x3b x4a x4b
 + c12 c23 c34 c41
-+ on onb on2 on2b on onb on2 on2b vdd 0 core
++ on onb on2 on2b on onb on2 on2b vcg vdd 0 core
 xxnode x1a x1b x2a x2b x3a x3b x4a x4b xnode
 xring c12 c23 c34 c41 0 ring
 xdat d1a d1b d2a d2b d3a d3b d4a d4b vdd out_p out_n dat

@@ -11,6 +11,9 @@ model stack sweep
 .include $ROOT/spice/xnode.sp
 .param vgd=0.45 vdrain={vdd}
 vsup vdd 0 {vdd}
+* regulated cascode-gate rail, settled
+.param vcg_bench=1.3
+vvcg vcg 0 {vcg_bench}
 vdrn dn 0 dc {vdrain} ac 0
 vd1a dn d1a 0
 vd1b dn d1b 0
@@ -33,7 +36,7 @@ xcore g1a g1b g2a g2b g3a g3b g4a g4b
 + d1a d1b d2a d2b d3a d3b d4a d4b
 + x1a x1b x2a x2b x3a x3b x4a x4b
 + 0 0 0 0
-+ vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 core
++ vdd 0 vdd 0 vdd 0 vdd 0 vcg vdd 0 core
 xx x1a x1b x2a x2b x3a x3b x4a x4b xnode
 .options method=gear reltol=1e-4
 .control

@@ -2,6 +2,7 @@ two-port stability of the whole driver, both ranges
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
+.include $ROOT/benches/rail_hold.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 1 0
@@ -9,6 +10,18 @@ vsrc_n src_n 0 dc 0 ac 1 180
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* stop unless the rail settled inside its window
+op
+let vcg_start_v = v(xdut.vcg)
+echo "vcg_start_v = $&vcg_start_v"
+if vcg_start_v < 1.2 | vcg_start_v > 1.45
+  echo "the cascode-gate rail is outside its window"
+  quit 1
+end
+
+* the loop's counter in the constant plot, which every later plot sees
+setplot const
 let round = 0
 while round < 2
 

@@ -24,8 +24,24 @@ rln rfout_n 0 50
 
 xdut rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss sisterpairdriver
 
+* pump reservoir held at its settled level on the chip's ground, as in
+* benches/rail_hold.sp, which names the rig's nodes
+vpump_hold xdut.xrail.vpump vss {1.9*vdd}
+
 .control
 set num_threads=1
+
+* stop unless the rail settled inside its window
+op
+let vcg_start_v = v(xdut.vcg)
+echo "vcg_start_v = $&vcg_start_v"
+if vcg_start_v < 1.2 | vcg_start_v > 1.45
+  echo "the cascode-gate rail is outside its window"
+  quit 1
+end
+
+* the loop's vectors in the constant plot, which every later plot sees
+setplot const
 let vhigh = @vvdd[dc]
 set pm_min = 180
 

@@ -6,6 +6,7 @@ stepped-power compression, both ranges
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
+.include $ROOT/benches/rail_start.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 
@@ -22,7 +23,7 @@ bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 
 .options method=gear reltol=1e-4
 .save v(env) v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
-+ v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss)
++ v(vsup) i(vvdd) v(vdd_chip) v(vss_chip) i(vbw_vdd) i(vbw_vss) v(xdut.vcg)
 + v(xdut.xrf.d1a) v(xdut.xrf.d1b) v(xdut.xrf.d2a) v(xdut.xrf.d2b) v(xdut.xrf.d3a) v(xdut.xrf.d3b) v(xdut.xrf.d4a) v(xdut.xrf.d4b)
 + v(xdut.xrf.pre_p) v(xdut.xrf.pre_n)
 + l.xdut.xrf.xdat.lp1a#branch l.xdut.xrf.xdat.lp1b#branch l.xdut.xrf.xdat.lp2a#branch l.xdut.xrf.xdat.lp2b#branch
@@ -36,6 +37,7 @@ bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 + v(xdut.xrf.xcore.xs1_sa) v(xdut.xrf.xcore.xs1_sm) v(xdut.xrf.xcore.xs1_sb)
 + v(xdut.xrf.xcore.xs2_sa) v(xdut.xrf.xcore.xs2_sm) v(xdut.xrf.xcore.xs2_sb)
 + v(xdut.xrf.xcore.xs1_ta) v(xdut.xrf.xcore.xs1_tb) v(xdut.xrf.xcore.xs2_ta) v(xdut.xrf.xcore.xs2_tb)
++ v(xdut.xrf.xcore.xs1_shift) v(xdut.xrf.xcore.xs1_shift_b) v(xdut.xrf.xcore.xs2_shift) v(xdut.xrf.xcore.xs2_shift_b) v(xdut.on2)
 + v(xdut.on2_b)
 + v(xdut.xrf.xpre.gp) v(xdut.xrf.xpre.gn) v(xdut.xrf.xpre.cp) v(xdut.xrf.xpre.cn)
 
@@ -46,6 +48,14 @@ while round < 2
 
   * one range
   tran 5p 291.2n 0 5p
+
+  * stop unless the rail started inside its window
+  let vcg_start_v = v(xdut.vcg)[0]
+  echo "vcg_start_v = $&vcg_start_v"
+  if vcg_start_v < 1.2 | vcg_start_v > 1.45
+    echo "the cascode-gate rail is outside its window"
+    quit 1
+  end
 
   * drains, preamp, network and ring currents under the measurement's names
   let d1a = v(xdut.xrf.d1a)
@@ -129,6 +139,17 @@ while round < 2
   let hv_trim1_vds = v(xdut.xrf.xcore.xs1_ta) - v(xdut.xrf.xcore.xs1_tb)
   let hv_trim2_vds = v(xdut.xrf.xcore.xs2_ta) - v(xdut.xrf.xcore.xs2_tb)
 
+  * range switches of pairs 1 and 2: pull-up to vcg and its level shifter
+  let hv_pu1_vds = v(xdut.vcg) - v(xdut.xrf.xcore.cg1)
+  let hv_pu1_vgs = v(xdut.vcg) - v(xdut.xrf.xcore.xs1_shift_b)
+  let hv_pu2_vds = v(xdut.vcg) - v(xdut.xrf.xcore.cg2)
+  let hv_pu2_vgs = v(xdut.vcg) - v(xdut.xrf.xcore.xs2_shift_b)
+  let lv_ls1_vds = v(xdut.vcg) - v(xdut.xrf.xcore.xs1_shift)
+  let lv_ls1_vgd = v(xdut.xrf.xcore.xs1_shift) - v(xdut.xrf.xcore.xs1_shift_b)
+  let lv_ls2_vds = v(xdut.vcg) - v(xdut.xrf.xcore.xs2_shift)
+  let lv_ls2_vgd = v(xdut.xrf.xcore.xs2_shift) - v(xdut.xrf.xcore.xs2_shift_b)
+  let lv_ls2n_vgd = v(xdut.on2) - v(xdut.xrf.xcore.xs2_shift_b)
+
   * preamp and its cascodes
   let lv_prep_vds = v(xdut.xrf.xpre.cp) - v(vss_chip)
   let lv_prep_vgs = v(xdut.xrf.xpre.gp) - v(vss_chip)
@@ -138,6 +159,8 @@ while round < 2
   let lv_pren_vgd = v(xdut.xrf.xpre.gn) - v(xdut.xrf.xpre.cn)
   let hv_prep_vds = pre_p - v(xdut.xrf.xpre.cp)
   let hv_pren_vds = pre_n - v(xdut.xrf.xpre.cn)
+  let hv_prep_vgd = pre_p - v(xdut.vcg)
+  let hv_pren_vgd = pre_n - v(xdut.vcg)
 
   * high range first, then low range
   if round = 0
@@ -151,7 +174,8 @@ while round < 2
 + hv_cg1a_vds hv_cg1a_vgd hv_cg1b_vds hv_cg1b_vgd hv_cg2a_vds hv_cg2a_vgd hv_cg2b_vds hv_cg2b_vgd
 + hv_cg3a_vds hv_cg3a_vgd hv_cg3b_vds hv_cg3b_vgd hv_cg4a_vds hv_cg4a_vgd hv_cg4b_vds hv_cg4b_vgd
 + lv_sw1_vds lv_sw2_vds lv_sw2_vgd hv_short1a_vds hv_short1b_vds hv_short2a_vds hv_short2b_vds hv_short2_vgs hv_trim1_vds hv_trim2_vds
-+ lv_prep_vds lv_prep_vgs lv_prep_vgd lv_pren_vds lv_pren_vgs lv_pren_vgd hv_prep_vds hv_pren_vds
++ lv_prep_vds lv_prep_vgs lv_prep_vgd lv_pren_vds lv_pren_vgs lv_pren_vgd hv_prep_vds hv_pren_vds hv_prep_vgd hv_pren_vgd
++ hv_pu1_vds hv_pu1_vgs hv_pu2_vds hv_pu2_vgs lv_ls1_vds lv_ls1_vgd lv_ls2_vds lv_ls2_vgd lv_ls2n_vgd
   alter vrange dc=0
   let round = round + 1
 end

@@ -6,6 +6,9 @@ stack characterisation
 .include $ROOT/spice/xnode.sp
 .param vgd=0.47 vdr={vdd}
 vsup vdd 0 {vdd}
+* regulated cascode-gate rail, settled
+.param vcg_bench=1.3
+vvcg vcg 0 {vcg_bench}
 vda da 0 dc {vdr} ac 0
 edb db 0 da 0 1
 vgt g 0 dc {vgd}
@@ -18,7 +21,7 @@ xcore ga gb g g g g g g
 + da db di di di di di di
 + xa xb x2a x2b x3a x3b x4a x4b
 + 0 0 0 0
-+ vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 core
++ vdd 0 vdd 0 vdd 0 vdd 0 vcg vdd 0 core
 xx xa xb x2a x2b x3a x3b x4a x4b xnode
 .options method=gear reltol=1e-4
 .control
