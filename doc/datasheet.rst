@@ -19,18 +19,34 @@ are shorted, and a drain trim closes on every pair. The low range's
 compression point then sits lower by the range step in the results tables,
 while the small-signal gain falls by 4 to 5 dB.
 
+The HV cascodes' gates sit on a regulated rail, ``vcg``, made inside the IP
+from ``vdd`` by a ring oscillator, a cross-coupled charge pump on
+``sg13_hv`` devices and a regulator. Its reference is an HV replica's
+gate-source voltage at the knee's current density plus a small
+resistor term, so the rail tracks the HV threshold that sets the knee: it
+sits near 1.25 V with fast devices and near 1.35 V with slow ones, whatever
+the supply, and a clamp that depends on no resistor holds it under 1.5 V.
+The core's cascode gates reach it through each range switch's HV pull-up;
+the preamp's and the replica's cascodes sit on it directly.
+
 .. code-block:: text
 
     rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
-    (100 Ω)   (HV cascode)     ▲ vg at the four junctions
+    (100 Ω)   (HV cascode      ▲ vg at the four junctions
+               gates on vcg)   │
                   ▲            │
                  ipre          │
-    iref ──► bias_replica ──► opamp
-    en, range_hi ──► ctrl ──► on1 … on4, bias_en; on1_b … on4_b through switch_driver
+    iref ──► bias_replica ──► opamp (held at vss until rail_ok)
+             (HV cascode on vcg)
+    en ──► ctrl ──► rail_en ──► cg_rail: ring oscillator ─► charge pump ─► vpump
+    range_hi ─►│                         regulator (HV replica reference, clamp) ─► vcg
+               │ ◄── rail_ok ◄────────── comparator with hysteresis
+               └──► on1 … on4, bias_en (gated by rail_ok); on1_b … on4_b through switch_driver
                                  │
                  core: pair1 ─ C ─ pair2 ─ C ─ pair3 ─ C ─ pair4 ─ C ─ (pair1)
-                 (sg13_lv common source under sg13_hv common gate,
-                  range switch and drain trim per pair)
+                 (sg13_lv common source under sg13_hv common gate; range
+                  switch per pair pulls the cascode gate to vcg through an
+                  sg13_hv_pmos behind a vss-to-vcg level shifter; drain trim)
                                  │ d1a … d4b     x1a … x4b      c12 … c41
                                  ▼               ▼              ▼
                    dat: four centre-tapped      xnode coils    ring coils
@@ -99,7 +115,7 @@ Modes
      - none
      - all four
      - closed
-     - off
+     - off, rail off
    * - 1
      - 1
      - 1, 2, 3, 4
@@ -116,6 +132,19 @@ Modes
 The gate network is the same in both ranges, and the input match holds in
 both (``s11_high``, ``s11_low``). No testbench changes ``range_hi`` while RF
 is applied.
+
+Start-up is serial. ``en`` starts the cascode rail (``rail_en``). When
+``vcg`` has passed the upper threshold of a comparator with hysteresis,
+``rail_ok`` rises; the control logic then releases the bias loop's op-amp
+(``bias_en``, held at ``vss`` until then) and turns the selected pairs on.
+The regulator's pass device stays off until its reference is up, so the
+rail cannot run ahead of its reference. Turning pairs on draws the charge of
+their cascode-gate decoupling from the rail (72 pF at enable in the high
+range, 36 pF at a range change); ``rail_ok`` falls only below the lower
+threshold, which these steps do not reach. The rail's figures (its level,
+``rail_ok``'s time, the droop at each step, its supply current and its
+regulator's phase margin) are in the results tables (rows ``rail_*``); the
+rail bench runs the rail as a block, with stand-ins for its loads.
 
 Operating conditions
 --------------------

@@ -1184,3 +1184,147 @@ design's first step at fast_hot reads 15.01 dB against an in-band lowest of
 0.75 nH sections and 2.01 V with 0.735 nH, because the capacitor's bcs
 corner takes 10% off it at fast_hot. A larger capacitor would need its gain
 found elsewhere first, and the row stays pending.
+
+The cascode rail: pump, reference and load steps
+------------------------------------------------
+
+The plan's fallback for the range step at slow_cold is a regulated
+cascode-gate rail, vcg, from a ring oscillator, a cross-coupled charge pump
+on sg13_hv devices and a regulator whose reference is an HV replica's
+gate-source voltage at the knee's current density plus an iref·R term, with
+a clamp across the resistor string that depends on no resistor. The review's
+diagnostic runs with an ideal 1.30 V rail are not repeated here.
+
+Three failures were met in the rail's own bench (rail, schematic leaves with
+stand-ins for the pairs' cascode-gate decouplers and the preamp's and
+replica's cascodes):
+
+* The first pump collapsed under the start-up load at slow_cold. Its
+  precharge devices took their gates from the loaded flying nodes, which
+  sagged with the load, so each precharge ended short of vdd and the pump's
+  output fell with it. Fix: an unloaded bootstrap pair (two 4 µm HV devices
+  with 2 pF capacitors) drives the precharge gates from vdd to twice vdd
+  at any load, and the flying capacitors went from 8 to 11 pF.
+* With a 24.5 kΩ reference string the rail sat under its 1.2 V floor at
+  fast_hot, where the replica's gate-source voltage is lowest. Fix: 27.5 kΩ,
+  and a 2/1 µm clamp device in place of 4/1 µm, so the clamp leaves the
+  string alone at fast_hot and still holds it at slow devices and 85 °C.
+* rail_ok rose before the reference had settled once. It is now held off
+  until the reference is up (ref_ok from the regulator).
+
+The rail bench then reads, on the schematic (signoff sim rail at each corner
+with its 85 °C crossing, on the work tree of this entry):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold at 85 °C
+   * - vcg, settled (V)
+     - 1.317
+     - 1.350
+     - 1.245
+     - 1.415
+   * - rail_ok after en (µs)
+     - 0.253
+     - 0.463
+     - 0.198
+     - 0.494
+   * - supply current with reference (mA)
+     - 0.575
+     - 0.467
+     - 0.684
+     - 0.403
+   * - pump frequency (MHz)
+     - 183
+     - 166
+     - 185
+     - 125
+   * - reservoir vpump, highest pump node (V)
+     - 2.32, 2.36
+     - 2.06, 2.13
+     - 2.56, 2.59
+     - 2.07, 2.12
+   * - vcg's droop: two pairs at enable, range change, four pairs at enable (mV)
+     - 136, 117, 227
+     - 151, 111, 261
+     - 137, 118, 228
+     - 186, 136, 315
+   * - vcg's peak during enable and during a supply ramp with en high (V)
+     - 1.317, 1.317
+     - 1.350, 1.350
+     - 1.245, 1.245
+     - 1.415, 1.415
+   * - regulator phase margin, low and high range (deg)
+     - 77.0, 79.7
+     - 77.9, 80.6
+     - 79.1, 81.3
+     - 80.1, 82.3
+
+rail_ok never falls back through its hysteresis at either load step. The
+rail rises to its level with no overshoot, so its peaks equal its settled
+level. vcg sits at 1.245 V at fast_hot rather than near the plan's 1.32 V,
+because the replica's gate-source voltage is lowest there; the window's
+floor of 1.2 V is the knee's need at slow_cold, where vcg is 1.35 V.
+rail_ok at the slow-and-hot crossing (0.494 µs) is 6 ns inside its 0.5 µs
+budget.
+
+Simulating the driver with the pump running
+--------------------------------------------
+
+An operating point cannot hold a running pump. The plan's way in was a
+short pre-roll from initial conditions; ngspice's optran of the whole driver
+with the pump running had not finished after more than 8 minutes of CPU for
+a 1.5 µs pre-roll, and 100 ns of the whole driver with the pump took 66 s
+(dev runs on the work tree). So:
+
+* The transient benches (pstep, func, spur, agree) start from
+  benches/rail_start.sp, an initial condition on the pump's reservoir only.
+  The transient's operating point then holds the reservoir and solves the
+  regulator, so vcg starts at the regulator's own output, and the pump takes
+  over at t = 0. Each bench fails unless vcg at t = 0 is inside 1.2 to
+  1.45 V.
+* The small-signal benches (ac, mu, loop, prestab, model) hold the reservoir
+  with a source at the same level (benches/rail_hold.sp). This stands in
+  for the pump and is listed as pending.
+
+The first hold source sat between the reservoir and the bench's ground.
+The preamp's common-mode loop with a floating source then read a 3.5 to
+5.0 dB peak near 1.18 GHz and 28.9 degrees of margin at tt (prestab), against
+a -0.28 dB peak and no crossing on the design before the rail. Runs on the
+flattened prestab deck of the work tree moved one thing each: holding vcg
+itself from the chip's vss or vdd, moving the preamp's or the replica's
+cascode back to vdd, a stronger range-switch pull-up, a damped decoupler,
+5 or 20 ohm in the preamp's cascode gate, larger or stiffer junction
+snubbers and 72 pF more supply decoupling each left the margin at 26 to 37
+degrees; holding vcg from the bench's ground gave 66 degrees. The cause was
+the bench: the reservoir's capacitors to the chip's vss, held from the
+bench's ground, shunt the 1 nH ground bond wire and resonate with it.
+Held from the chip's vss, the same deck reads a -0.28 dB peak and no
+crossing, as before the rail.
+* The startup and rail benches simulate the rail's start from rest.
+
+The driver's operating point failed at first once the pump had its
+bootstrap pair: with the clock still, the pair's gates are reached only
+through capacitors and off devices. The benches now add 1 pS from every
+node to ground (rshunt), far under any leakage here.
+
+The mu, loop and prestab decks lost their loop counters once the rail's
+window check ran an operating point first: a vector made with let lives in
+the plot that is current, and the first ac analysis made a new one. The
+counters now live in the constant plot.
+
+With the pump running, 7.5 µs of the whole driver in the startup bench ran
+past its 20-minute limit at tt; 4.9 µs then ran past 40 minutes with eight
+other runs on the machine, after 3.4 µs had taken 31 minutes (iq 43.89 and
+31.20 mA, settling 0.999 µs, rail_ok 0.290 µs at tt). The pump's edges set
+the time step. The bench now reads the high range at 2.2 µs and the low
+range at 2.8 µs (the bias loop settles by about 1.4 µs at the slowest
+corner), runs its no-reference case for 0.6 µs, runs at ngspice's default
+relative tolerance of 0.1% (the other benches keep 0.01%), and has 40
+minutes. Its settling time is read on supply current averaged over four
+whole pump periods, so the pump's pulses do not hold the reading outside
+its 2% band.

@@ -8,22 +8,30 @@ four 1:1 primaries around one series secondary into a 100 Ω differential
 load. Each pair's drains are neutralised against the drawn coupling to
 their cascode nodes, so the driver is unconditionally stable in both
 ranges. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
-voltage from a bench reference current. The high range uses all four pairs.
+voltage from a bench reference current. A regulated cascode-gate rail, vcg,
+from an on-chip charge pump, sets the HV cascodes' gates near 1.3 V
+whatever the supply, tracking the HV threshold. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off, shorts their primaries and closes a
 drain trim on every pair, which moves compression down by 4.0 to 6.1 dB
 while the small-signal gain falls by 4 to 5 dB.
 
 ```
  rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
- (100 Ω)   (HV cascode)     ▲ vg at the four junctions
+ (100 Ω)   (HV cascode      ▲ vg at the four junctions
+            gates on vcg)   │
                ▲            │
               ipre          │
- iref ──► bias_replica ──► opamp
- en, range_hi ──► ctrl ──► on1 … on4, bias_en; on1_b … on4_b through switch_driver
+ iref ──► bias_replica ──► opamp (held at vss until rail_ok)
+          (HV cascode on vcg)
+ en ──► ctrl ──► rail_en ──► cg_rail: ring oscillator ─► charge pump ─► vpump
+ range_hi ─►│                         regulator (HV replica reference, clamp) ─► vcg
+            │ ◄── rail_ok ◄────────── comparator with hysteresis
+            └──► on1 … on4, bias_en (gated by rail_ok); on1_b … on4_b through switch_driver
                               │
               core: pair1 ─ C ─ pair2 ─ C ─ pair3 ─ C ─ pair4 ─ C ─ (pair1)
-              (sg13_lv common source under sg13_hv common gate,
-               range switch and drain trim per pair)
+              (sg13_lv common source under sg13_hv common gate; range
+               switch per pair pulls the cascode gate to vcg through an
+               sg13_hv_pmos behind a vss-to-vcg level shifter; drain trim)
                               │ d1a … d4b     x1a … x4b      c12 … c41
                               ▼               ▼              ▼
                 dat: four centre-tapped      xnode coils    ring coils
@@ -199,11 +207,24 @@ model uses NumPy, SciPy and scikit-rf (all from PyPI).
 | iref | input | reference current, 100 µA into the pin |
 | vdd, vss | supply | 1.08 to 1.32 V, −20 to 85 °C |
 
+Internal nodes that a user probing the top level meets:
+
+| Node | Description |
+|---|---|
+| vcg | regulated cascode-gate rail, 1.2 to 1.45 V while enabled, 0 V while disabled; feeds the core's cascode gates through the range switches, the preamp's cascode gates and the replica's cascode |
+| rail_ok | high once vcg has passed its upper threshold, low again only below its lower one; gates on1 to on4 and bias_en in ctrl |
+| rail_en | ctrl's output that starts the rail, equal to en |
+
 | en | range_hi | Pairs on | Primaries shorted | Drain trims |
 |---|---|---|---|---|
-| 0 | x | none | all four | closed |
+| 0 | x | none, rail off | all four | closed |
 | 1 | 1 | 1, 2, 3, 4 | none | open |
 | 1 | 0 | 1, 3 | 2, 4 | closed |
+
+Start-up is serial: en starts the rail; rail_ok then releases the bias
+loop's op-amp and turns the selected pairs on. The rail's comparator has
+hysteresis, so the load step of the pairs' cascode-gate decoupling at
+enable and at a range change does not toggle rail_ok.
 
 Each corner of the source ring carries the dc and second-harmonic current of
 two devices, so the ground connection of the corners must be short: with
@@ -215,7 +236,9 @@ two devices, so the ground connection of the corners must be short: with
 |---|---|---|
 | ac | deck | gain and input match in both ranges, low-range gain, drain-load angle and network efficiency per range |
 | pstep | deck and `python -m sisterpairdriver.pstep` | compression 1 dB below the peak gain, range step, PAE, expansion, the gain's dip before its peak, drain swing and its ratio, supply ripple, corner currents, the largest voltage of every watched device; it probes the range switches' inner nodes by the extraction's flat names (`xs1_sa`), so it runs on the extracted core and not with `--schematic` |
-| startup | deck | settling after enable, quiescent current, core current against the replica |
+| startup | deck | settling after enable (on supply current averaged over whole pump periods), quiescent current, rail_ok time and vcg in both ranges, core current against the replica |
+| rail | deck | the cascode rail as a block with stand-ins for its loads: settled vcg, its ripple, the pump's highest node, rail_ok's time from en and its falls, vcg's droop at enable (two and four pairs) and at the range change, vcg's peak during enable and during a supply ramp with en high, the rail's supply current, the regulator's phase margin in both ranges |
+| spur | deck and `python -m sisterpairdriver.spur` | the output's sideband at the pump frequency's offset from the carrier at +2 dBm available, high range, and vcg's ripple, over the last 40 ns (six pump periods) |
 | loop | deck | bias loop phase margin in both ranges |
 | mu | deck | the whole driver as a two-port (100 Ω differential at both ports, 0.1 to 20 GHz): smallest Edwards-Sinsky mu and mu' of each range and their frequencies, largest S22 |
 | prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback, differential and common mode, source centre grounded and floating |
@@ -232,11 +255,11 @@ two devices, so the ground connection of the corners must be short: with
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: preamp, pp_pair, range_switch, bias_replica, opamp |
-| `spice/` | SPICE above the leaf cells: coil model, gate network, core, output transformer (dat), cascode-node coils (xnode), source ring, decoupling, switch drivers, top level |
+| `xschem/` | leaf cells: preamp, pp_pair, range_switch, bias_replica, opamp, and the cascode rail's ring oscillator (cg_osc), charge pump (cg_pump), regulator (cg_reg), rail_ok comparator (cg_ok) and decoupling (cg_decap) |
+| `spice/` | SPICE above the leaf cells: coil model, gate network, core, output transformer (dat), cascode-node coils (xnode), source ring, decoupling, switch drivers, cascode rail (cg_rail), top level |
 | `rtl/` | the range and enable decode in SystemVerilog and its two Icarus benches |
 | `flow/ctrl/` | the decode's settings, constraints and report scripts for the kit's stock OpenROAD flow, whose routed netlist (`build/flow/ctrl.spice`) the analog benches simulate |
-| `benches/` | ngspice decks and the shared bench rig |
+| `benches/` | ngspice decks, the shared bench rig, and the rail's starting state for the driver benches (`rail_start.sp`, `rail_hold.sp`) |
 | `layout/` | the core's Magic script, the merge of its extraction, its picture and make rules |
 | `sisterpairdriver/` | the stepped-power measurement, the model of the distributed active transformer (`model.py`, its block runs in `blocks.py`) and the command benches |
 | `tests/` | tests of the measurement and the model, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
