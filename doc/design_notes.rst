@@ -1304,8 +1304,8 @@ degrees; holding vcg from the bench's ground gave 66 degrees. The cause was
 the bench: the reservoir's capacitors to the chip's vss, held from the
 bench's ground, shunt the 1 nH ground bond wire and resonate with it.
 Held from the chip's vss, the same deck reads a -0.28 dB peak and no
-crossing, as before the rail.
-* The startup and rail benches simulate the rail's start from rest.
+crossing, as before the rail. The startup and rail benches simulate the
+rail's start from rest.
 
 The driver's operating point failed at first once the pump had its
 bootstrap pair: with the clock still, the pair's gates are reached only
@@ -1328,3 +1328,25 @@ relative tolerance of 0.1% (the other benches keep 0.01%), and has 40
 minutes. Its settling time is read on supply current averaged over four
 whole pump periods, so the pump's pulses do not hold the reading outside
 its 2% band.
+
+The range switch's pull-up, drawn
+---------------------------------
+
+Each range switch now pulls its pair's cascode gate up to vcg through an
+sg13_hv_pmos behind a level shifter between vss and vcg; the core script
+draws them in every switch with the same matching as the pull-downs. Two
+failures on the way:
+
+* The core's build passed with a half-drawn switch. Magic reports an error
+  in its script and carries on, and exits 0, so make saw no failure and the
+  DRC run read a layout with the level shifter missing. Fix: layout.mk fails
+  when Magic's log holds an error from the script.
+* DRC then found the pull-up's gate bars too close to its source and drain
+  contacts (M1.b). The thick-oxide pmos draws its gate contacts 0.32 µm
+  inside its own n-well, not on the thin device's line; the bars now sit
+  0.06 µm higher, keeping 0.18 µm of metal1, and the p+ region keeps twice
+  the thin device's well enclosure (NW.c1).
+
+The core is DRC-clean and LVS-matched with the new devices (make layout
+layout-extracted and the core configuration's layout checks, on the work
+tree of this entry), and the planted layout fault is still caught.

@@ -9,9 +9,9 @@ second reading of the plan (R11 to R13). Each finding is a fault shown with a
 concrete case, and the plan was fixed after each round. R21 to R26 are faults
 met later in the work itself, on the drawn core, the routed control logic and
 the model, written in the same form. The third round (R27 to R36) read the
-revision that neutralises the core and adds a regulated cascode rail. The rail
-is not built yet, so R27, R31 and R33 to R36 stand with their fix unbuilt. R37
-and R38 were met in the work on the neutralised core.
+revision that neutralises the core and adds a regulated cascode rail; the
+rail is built, and R27, R31 and R33 to R36 are covered by the runs named in
+their rows. R37 and R38 were met in the work on the neutralised core.
 
 The last column gives the result of the covering run on the drawn core. Unless
 it says otherwise, every figure in it is from the merged extraction of the

@@ -16,7 +16,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 CONDITIONS = {"temp": "{} °C", "vdd": "{} V"}
 
 # Figures that benches print and no row judges, with the log that holds them
-LOGS = {"ac": "run.log", "pstep": "post.log", "model": "command.log"}
+LOGS = {"ac": "run.log", "pstep": "post.log", "model": "command.log", "spur": "post.log"}
 OTHER_FIGURES = [
     ("ac", "gain_low_db", "Small-signal gain, low range, at 2.45 GHz", "dB"),
     ("pstep", "expansion_high_db", "Gain expansion ahead of compression, high range", "dB"),
@@ -25,6 +25,10 @@ OTHER_FIGURES = [
     ("pstep", "de_high_pct", "Drain efficiency at high-range compression", "%"),
     ("pstep", "ripple_1db_high_mv", "Supply ripple, vdd to vss, at high-range compression", "mV"),
     ("pstep", "hd2_high_dbc", "Second harmonic at high-range compression, no mismatch", "dBc"),
+    ("pstep", "preamp_comp_high_db", "Preamp compression at high-range compression", "dB"),
+    ("spur", "f_pump_mhz", "Pump frequency in the driver, high range, +2 dBm available", "MHz"),
+    ("spur", "vcg_mean_v", "Cascode-gate rail vcg, mean, same drive", "V"),
+    ("spur", "vcg_ripple_mv", "Ripple on vcg, peak to peak, carrier feed-through included, same drive", "mV"),
 ]
 # The model's own figures, per range
 MODEL_FIGURES = [

@@ -6,8 +6,9 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# Benches whose figures are not transistor simulations
+# Benches whose figures are not simulations of the driver with its drawn core
 OWN_SOURCES = {
+    "rail": "schematic, the rail's leaves alone",
     "model": "model",
     "agree": "model against extracted core",
     "logic": "RTL (Icarus)",

@@ -44,18 +44,18 @@ C {devices/lab_pin.sym} 1920 130 0 0 {name=l17 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l18 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1920 70 0 0 {name=l19 sig_type=std_logic lab=vpump}
 C {devices/lab_pin.sym} 1920 100 0 0 {name=l20 sig_type=std_logic lab=vpump}
-C {sg13g2_pr/rsil.sym} 300 400 0 0 {name=RA w=1u l=725u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 400 0 0 {name=RA w=1u l=870u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l21 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l22 sig_type=std_logic lab=vhi}
-T {5 kohm: rail_ok sets 0.1 V under the reference} 340 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 700 400 0 0 {name=RB w=1u l=2400u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {6 kohm: rail_ok sets 0.12 V under the reference, inside 0.5 us at slow devices and 85 C} 340 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 700 400 0 0 {name=RB w=1u l=2255u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 370 0 0 {name=l23 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 700 430 0 0 {name=l24 sig_type=std_logic lab=vlo}
-T {16.5 kohm: rail_ok clears about 60 mV over the replica's Vgs} 740 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1100 400 0 0 {name=RC w=1u l=870u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {15.5 kohm: hysteresis; vcg's deepest droop at enable stays above vlo} 740 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 1100 400 0 0 {name=RC w=1u l=1015u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l25 sig_type=std_logic lab=vlo}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l26 sig_type=std_logic lab=vrep}
-T {27.5 kohm in all: 1.22 V at fast_hot, 1.35 V at slow_cold} 1140 445 0 0 0.15 0.15 {}
+T {7 kohm: rail_ok clears here; 28.5 kohm in all holds vcg over 1.2 V at fast devices and low supply} 1140 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MREP w=2.67u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l27 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l28 sig_type=std_logic lab=vrep}
