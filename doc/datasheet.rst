@@ -23,9 +23,11 @@ The HV cascodes' gates sit on a regulated rail, ``vcg``, made inside the IP
 from ``vdd`` by a ring oscillator, a cross-coupled charge pump on
 ``sg13_hv`` devices and a regulator. Its reference is an HV replica's
 gate-source voltage at the knee's current density plus a small
-resistor term, so the rail tracks the HV threshold that sets the knee: it
-sits near 1.25 V with fast devices and near 1.35 V with slow ones, whatever
-the supply, and a clamp that depends on no resistor holds it under 1.5 V.
+resistor term, so the rail tracks the HV threshold that sets the knee
+rather than the supply. In the run of the results tables it sits at 1.25 V
+at ``fast_hot``, 1.33 V at ``tt`` and 1.36 V at ``slow_cold`` (1.42 V with
+slow devices at 85 °C), and a clamp that depends on no resistor holds it
+under 1.5 V.
 The core's cascode gates reach it through each range switch's HV pull-up;
 the preamp's and the replica's cascodes sit on it directly.
 
@@ -144,7 +146,13 @@ range, 36 pF at a range change); ``rail_ok`` falls only below the lower
 threshold, which these steps do not reach. The rail's figures (its level,
 ``rail_ok``'s time, the droop at each step, its supply current and its
 regulator's phase margin) are in the results tables (rows ``rail_*``); the
-rail bench runs the rail as a block, with stand-ins for its loads.
+rail bench runs the rail as a block, with stand-ins for its loads. In that
+run ``rail_ok`` rises 0.19 to 0.46 µs after ``en`` over the corners (0.48 µs
+with slow devices at 85 °C), vcg droops by 234 to 277 mV when four pairs
+turn on and by 114 to 120 mV at a range change (337 and 138 mV with slow
+devices at 85 °C), and the driver's supply current settles 0.84 to 1.31 µs after
+``en`` (``startup``, read on the current averaged over four pump periods).
+The rail and its pump draw 0.47 to 0.68 mA of supply current.
 
 Operating conditions
 --------------------
@@ -205,15 +213,17 @@ Results
 -------
 
 The driver's rows are simulated on the merged extraction of the drawn core
-(``extracted core``), with the preamp, bias replica and op-amp from their
-schematics, the control decode from the routed netlist of kit standard cells
+(``extracted core``), with the preamp, bias replica, op-amp and cascode rail
+from their schematics, the control decode from the routed netlist of kit standard cells
 that the OpenROAD flow writes, and every coil, decoupling, switch driver and
 output network from the SPICE above them. Compression is read 1 dB below the peak gain of a
 short stepped-power transient, one per range. Binding rows count all supply
 current. The quiescent currents are held at ``tt`` only, and ``hd2`` is the
 model's figure from the pair imbalance of the extracted core. A row marked
 "not met" is on the pending list with its reason (see Known limits), and a
-row without figures was not measured in that run.
+row without figures was not measured in that run. The rail's own rows
+(``rail_*``) come from the rail testbench, which simulates the rail's leaves
+alone with stand-ins for their loads.
 
 .. include:: datasheet_results.rst
 
@@ -278,14 +288,16 @@ compression point is read 1 dB below the peak gain of a full power sweep,
 the rule that the stepped-power testbench uses.
 
 Its figures per range and corner are in the last table of the results. At
-``tt`` the model's high-range compression is 19.77 dBm against 19.71 dBm on
+``tt`` the model's high-range compression is 20.14 dBm against 19.72 dBm on
 the extracted core, and the ``agree`` testbench, which steps the
 transistors' input power nine times from -12 to +4 dBm in the high range,
-holds the difference under 1 dB (``model_agreement``, 0.054 dB). The model
+holds the difference under 1 dB (``model_agreement``, 0.42 dB). The model
 is not held at the other corners: at ``slow_cold`` it places the high
-range's compression 2.7 dB above the transistors', and at every corner it
-shows 2.0 to 3.7 dB more gain expansion than the transistors in either
-range. Use it for
+range's compression 0.83 dB above the transistors' and at ``fast_hot``
+0.22 dB above, and at every corner it shows 1.8 to 3.4 dB more gain
+expansion than the transistors in either range. Its stack figures are
+taken with the cascode gate at 1.3 V at every corner, not at the rail's
+own level there. Use it for
 trends and for the band, not for the compression point away from ``tt``.
 The output IP3 (``oip3``, a stretch row) is the model's, from two tones
 10 dB below its own compression point.
@@ -316,15 +328,15 @@ layout is not checked against its netlist.
 Crossings of the corners
 ------------------------
 
-The short testbenches (ac, mu, loop, startup, stack and prestab) were run
-once outside CI, on the design of the results tables, at four crossings that
-the specification's ranges allow. They are slow devices at 1.08 V and 85 °C
-(``slow_hot``), fast devices at 1.08 V and 85 °C (``fast_hot_low``), slow
-devices with best-case passives at 1.08 V and −20 °C (``slow_bcs``), and fast
-devices with worst-case passives at 1.32 V and 85 °C (``fast_wcs``). The
-stepped-power testbench was not run at the crossings.
+The short testbenches (ac, mu, loop, prestab, startup, rail and stack) were
+run once outside CI, on the design of the results tables, at four crossings
+that the specification's ranges allow. They are slow devices at 1.08 V and
+85 °C (``slow_hot``), fast devices at 1.08 V and 85 °C (``fast_hot_low``),
+slow devices with best-case passives at 1.08 V and −20 °C (``slow_bcs``),
+and fast devices with worst-case passives at 1.32 V and 85 °C
+(``fast_wcs``). The stepped-power testbench was not run at the crossings.
 
-.. list-table:: Crossings, extracted core, design of commit dd1968f (one run outside CI)
+.. list-table:: Crossings, extracted core (rail rows: the rail's schematic alone), design of commit 9938c31 (one run outside CI)
    :header-rows: 1
 
    * - Figure
@@ -332,57 +344,88 @@ stepped-power testbench was not run at the crossings.
      - ``fast_hot_low``
      - ``slow_bcs``
      - ``fast_wcs``
+   * - Cascode-gate rail in the driver, reservoir held (V)
+     - 1.410
+     - 1.205
+     - 1.238
+     - 1.300
+   * - Cascode-gate rail, rail testbench (V)
+     - 1.425
+     - 1.220
+     - 1.258
+     - 1.320
+   * - rail_ok after en, rail testbench (µs)
+     - 0.48
+     - 0.25
+     - 0.38
+     - 0.22
+   * - Rail supply current (mA)
+     - 0.40
+     - 0.49
+     - 0.46
+     - 0.69
+   * - Rail regulator phase margin, low and high range (deg)
+     - 80.1, 82.3
+     - 79.4, 81.6
+     - 75.3, 78.3
+     - 81.0, 83.0
    * - Gain, lowest and highest in band (dB)
-     - 14.58, 15.29
-     - 13.25, 15.28
-     - 14.61, 15.83
-     - 15.54, 16.84
+     - 14.78, 15.77
+     - 13.44, 15.67
+     - 14.60, 16.00
+     - 15.52, 16.78
    * - Input return loss, high and low range (dB)
-     - −8.73, −10.66
-     - −12.39, −12.46
-     - −11.81, −11.75
-     - −11.70, −11.86
+     - −10.41, −11.31
+     - −13.13, −12.11
+     - −10.82, −11.19
+     - −11.42, −11.90
    * - Low-range gain at 2.45 GHz (dB)
-     - 9.66
-     - 9.85
-     - 11.19
-     - 11.55
+     - 9.79
+     - 10.09
+     - 11.16
+     - 11.50
    * - Smallest mu, high and low range
-     - 1.014, 1.014
+     - 1.013, 1.014
      - 1.017, 1.017
      - 1.017, 1.017
      - 1.013, 1.014
    * - Bias loop phase margin, high and low range (deg)
-     - 76.0, 75.4
-     - 66.7, 66.0
-     - 67.5, 66.9
-     - 78.9, 78.3
+     - 76.4, 75.7
+     - 66.8, 66.1
+     - 67.4, 66.7
+     - 78.9, 78.4
    * - Preamp loop margin, worst case (deg)
      - 180
      - 180
-     - 90.3
+     - 92.0
      - 180
    * - Settling after enable (µs)
-     - 0.76
-     - 0.69
-     - 0.98
-     - 0.60
+     - 1.33
+     - 0.92
+     - 1.32
+     - 0.89
    * - Quiescent current, high and low range (mA)
-     - 42.2, 29.7
-     - 43.4, 30.6
-     - 41.8, 29.6
-     - 45.6, 32.8
-   * - Stack current at a 0.3 V drain and a 1.1 V gate (mA)
-     - 131.4
-     - 209.4
-     - 141.5
-     - 298.2
+     - 42.9, 30.5
+     - 44.6, 31.9
+     - 42.2, 30.1
+     - 46.2, 33.3
+   * - Stack current at a 0.3 V drain and a 1.1 V gate, cascode gate at 1.3 V (mA)
+     - 218.9
+     - 292.2
+     - 263.5
+     - 292.2
 
-The high range's match at ``slow_hot`` misses −10 dB. It is a row of the
-project's own (``s11_high_slow_hot``), simulated in every sign-off run at the
-``slow_cold`` corner raised to 85 °C, and stands on the pending list. The
-low range's quiescent current at ``fast_wcs`` is 32.8 mA, over the 32 mA
-that the specification holds at typical only.
+Every row that these testbenches print holds at the crossings, except the
+low range's quiescent current at ``fast_wcs``, 33.3 mA against the 32 mA
+that the specification holds at typical only. The gain spans 13.34 to
+17.10 dB over the corners and the crossings, a spread of 3.76 dB.
+
+A fifth case, slow devices with best-case passives at 1.08 V and 85 °C, was
+run in the same way. There the high range's gain falls to 12.70 dB at
+2.4 GHz (15.08 dB at its highest), under the 13 dB row, and the spread over
+all cases is 4.40 dB. The design before the rail read 12.65 dB there, so
+the rail did not cause it. It stands on the pending list. The rail sits at
+1.339 V in this case.
 
 Mismatch run
 ------------
@@ -414,9 +457,10 @@ The drawn core
 The core (pairs with their neutralisation capacitors, cross-connected drain
 capacitors, range switches and drain trims) is drawn by one Magic script,
 ``layout/core.tcl``, from the sizes in the leaf netlists. It measures
-1287.8 × 1287.8 µm (1.66 mm²), is clean in the kit's DRC deck and matches its
-schematic in LVS (88 devices, 38 ports). Magic's extraction of 12,832
-devices is merged back into the schematic's 88 instances with every
+1317.8 × 1317.8 µm (1.74 mm²), is clean in the kit's DRC deck and matches its
+schematic in LVS (143 devices as Netgen counts them, 39 ports). Magic's
+extraction of 12,836 devices is merged back into the schematic's 104
+instances with every
 extracted capacitance kept, and the driver is
 simulated from that netlist. The core's own configuration holds the lowest
 drain current of the eight drains at the knee (``core_knee_current``) on the
@@ -450,25 +494,24 @@ the range step again with your own path in the testbenches.
 Known limits
 ------------
 
-These rows are not met in the run of the results tables and stand on the
-project's pending list.
+These rows and parts are not met or not finished in the run of the results
+tables, and stand on the project's pending list, except the last two items.
 
-* ``range_step`` at ``slow_cold``. The cascode gates sit at ``vdd``, which is
-  lowest where the thick-oxide threshold is highest, so the high range's
-  drains stop short of the knee while the low range's reach it. Four sizing
-  attempts are recorded in the Design notes, and a regulated cascode rail is
-  the planned fix.
 * ``lv_stress`` at ``fast_hot``. On the top input steps, 2 to 4 dB past the
   high range's 1 dB point, the common-source devices' gate-drain voltage
-  exceeds the kit's 1.6 V (2.01 V), because the gate swings negative while
+  exceeds the kit's 1.6 V (2.00 V), because the gate swings negative while
   the cascode node rises with its cascode off. The neutralisation cancels
   60% of the drawn drain-to-node coupling. Avoid driving the high range deep
   into compression at high supply and temperature.
-* ``s11_high_slow_hot``, the high range's match at slow devices, 1.08 V and
-  85 °C (−8.73 dB).
+* The cascode rail's leaves are simulated from their schematics and are not
+  drawn.
 * ``pae_typical`` and ``oip3``, stretch rows, which gate nothing.
 * The model is held to the transistors at ``tt`` only (``model_agreement``);
-  away from ``tt`` its compression point can lie several dB high (see Model).
+  away from ``tt`` its compression point lay up to 0.83 dB high in this run
+  (see Model).
+* The preamp compresses by 0.8 to 1.4 dB at the high range's 1 dB point
+  (``pstep``), over the design's 0.5 dB aim, so part of the driver's
+  compression there is the preamp's.
 
 The coils are lumped models, not drawn inductors, so their layout and its
 coupling to the core are not covered by any figure here.

@@ -1272,6 +1272,23 @@ floor of 1.2 V is the knee's need at slow_cold, where vcg is 1.35 V.
 rail_ok at the slow-and-hot crossing (0.494 µs) is 6 ns inside its 0.5 µs
 budget.
 
+The figures above are from the 27.5 kΩ string. A later run at the crossing
+of fast devices, 1.08 V and 85 °C found the driver's ac bench refusing to
+start: with the reservoir held at 1.9·vdd (2.05 V) the driver's vcg was
+1.196 V, under the 1.2 V window that every driver bench checks, while the
+rail bench, with the pump running and stand-in loads, read 1.211 V. Fix:
+the string's bottom segment went from 6 to 7 kΩ (28.5 kΩ in all), which
+lifts vcg by about 10 mV where the clamp is idle (1.205 V in the driver's
+ac bench, 1.220 V in the rail bench at that crossing). The higher reference
+then delayed rail_ok at slow devices and 85 °C to 0.506 µs, over its 0.5 µs
+budget, because the rail had further to climb to the set point. The top
+segment went from 5 to 6 kΩ and the middle one from 16.5 to 15.5 kΩ, so
+rail_ok sets 0.12 V under the reference instead of 0.1 V and clears at the
+same level as before: 0.477 µs at slow devices and 85 °C and 0.457 µs at
+slow_cold, with vcg at 1.425 and 1.363 V (signoff sim rail and ac with the
+crossings added as corners, on the work tree of this entry). The corners'
+figures of this design are in the README's table, from the clean-clone run.
+
 Simulating the driver with the pump running
 --------------------------------------------
 
@@ -1347,6 +1364,133 @@ failures on the way:
   0.06 µm higher, keeping 0.18 µm of metal1, and the p+ region keeps twice
   the thin device's well enclosure (NW.c1).
 
-The core is DRC-clean and LVS-matched with the new devices (make layout
-layout-extracted and the core configuration's layout checks, on the work
-tree of this entry), and the planted layout fault is still caught.
+With the new devices the core is DRC-clean and LVS-matched and its planted
+layout fault is caught (the core configuration's PASS in the clean-clone
+run named in the README).
+
+The range step on the rail: the fifth attempt
+---------------------------------------------
+
+This is the fifth attempt at the range step at slow_cold, and the first with
+a new architecture: the HV cascodes' gates on the regulated rail instead of
+vdd. Figures are pstep on the extracted core in the clean-clone run named in
+the README, against the last run with the gates at vdd (commit dd1968f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold, gates at vdd
+   * - Range step (dB)
+     - 6.00
+     - 5.98
+     - 5.83
+     - 3.99
+   * - High range's compression (dBm)
+     - 19.72
+     - 18.36
+     - 20.71
+     - 15.71
+   * - PAE at high-range compression (%)
+     - 20.3
+     - 18.8
+     - 21.5
+     - 15.3
+   * - Drain-swing ratio, high to low range
+     - 0.95
+     - 0.94
+     - 0.94
+     - 0.75
+   * - Small-signal gain, high range (dB)
+     - 15.71
+     - 16.41
+     - 14.82
+     - –
+   * - Gain expansion, high range (dB)
+     - 2.68
+     - 1.87
+     - 3.64
+     - 0.38
+   * - Preamp compression at high-range compression (dB)
+     - 1.23
+     - 0.82
+     - 1.43
+     - 0.49
+
+The row is met at every corner, with the step 5.8 to 6.0 dB. At slow_cold the
+rail (1.36 V against 1.08 V of supply) lets the high range's drains reach
+the knee, so its compression rises by 2.65 dB and PAE by 3.5 points. The
+plan expected about 16 dBm and 15% there. PAE at tt fell from 21.6 to
+20.3%. The rail's own 0.6 mA of supply current accounts for a small part of
+that, and the rest was not traced.
+
+The stack and model benches hold the cascode gate at 1.3 V at every corner,
+the rail's level at tt to within 30 mV; they do not follow the rail's
+corner levels of 1.25 to 1.36 V. With this sweep the model's compression at
+tt lies 0.42 dB above the transistors' (model_agreement), where it lay
+0.96 dB off with the stack swept at vdd.
+
+Preamp compression on the rail
+------------------------------
+
+The plan expected the preamp's compression at the driver's 1 dB point to
+fall once its cascodes sit on vcg, with 0.5 dB as the aim at every corner.
+The clean-clone run reads 1.23 dB (tt), 0.82 dB (slow_cold) and 1.43 dB
+(fast_hot), against 0.46, 0.49 and 2.18 dB with the cascodes at vdd. The
+aim is not met at any corner and no attempt at it is recorded. At slow_cold
+the driver's compression point rose by 2.65 dB, so the preamp now delivers
+more swing than before at that point. At tt and fast_hot the driver's
+compression point hardly moved while the preamp's own compression grew. A
+dev run of pstep at tt with the preamp's cascode gates moved back to vdd
+and everything else on the rail read 1.25 dB, so the rail on the preamp's
+own cascodes is not the cause. The cause was not found.
+
+The pump's spur
+---------------
+
+The pump runs at 148 to 176 MHz in the driver (169 MHz at tt), so its
+sidebands sit that far from the carrier. The spur bench drives the high
+range at +2 dBm available, near its input 1 dB point at the three corners,
+and reads the last 40 ns of a 55 ns run: at least five bins of 25 MHz at the
+slowest pump, which is the shortest window that resolves the offset with a
+Blackman-Harris window. The pump's current pulses reach the output through
+the rig's shared 1 nH supply and ground bond wires. In the clean-clone run
+the larger sideband is -73.1 dBc (tt), -67.7 dBc (slow_cold) and -76.4 dBc
+(fast_hot), against the -60 dBc limit, with 18.6 to 19.9 dBm at the output.
+
+vcg moves by 56 to 68 mV peak to peak in the same window. The rail bench,
+without a carrier, reads under 1 µV of ripple at every corner, so the pump
+alone does not move vcg by this much. The rest comes with the carrier,
+through the drains' coupling to the cascode gates and the supply's ripple
+on the bond wires. The bench does not separate them.
+
+Crossings on the rail
+---------------------
+
+The short benches (ac, mu, loop, prestab, startup, rail and stack) were run
+once at the four crossings on the design of the clean-clone run named in
+the README (one ``signoff sim`` with the crossings added as corners for
+that run only). The datasheet's crossing table holds the figures. Every
+row that these benches print holds there except iq_low, and the gain spans 13.34 to 17.10 dB over the corners and
+crossings, a spread of 3.76 dB, inside the 4 dB that the plan allows.
+iq_low at fast_wcs is 33.3 mA, over the 32 mA held at tt only.
+
+The same run also simulated each crossing at 85 °C, because one row of the
+configuration asks for 85 °C. That put slow devices with best-case passives
+at 1.08 V and 85 °C, a case that the four crossings do not cover. There the
+high range's gain at 2.4 GHz is 12.70 dB, under 13 dB, and the spread over
+all cases becomes 4.40 dB. The design before the rail read 12.65 dB in the
+same case (ac on commit e666a7f), so the miss is older than the rail. It
+is on the pending list and was not mended.
+
+Run time with the pump running
+------------------------------
+
+The clean-clone CI run took 42 minutes against its 30-minute aim, with the
+driver's configuration at 1851 s. pstep sets it: with the pump running its
+two ranges take 19 to 20 minutes per corner, where they took 11 to 13
+before the rail, and the rail and startup benches (6 to 9 and 12 to 16
+minutes per corner) run beside it. No change was made to shorten it.

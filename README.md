@@ -12,7 +12,7 @@ voltage from a bench reference current. A regulated cascode-gate rail, vcg,
 from an on-chip charge pump, sets the HV cascodes' gates near 1.3 V
 whatever the supply, tracking the HV threshold. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off, shorts their primaries and closes a
-drain trim on every pair, which moves compression down by 4.0 to 6.1 dB
+drain trim on every pair, which moves compression down by 5.8 to 6.0 dB
 while the small-signal gain falls by 4 to 5 dB.
 
 ```
@@ -42,65 +42,77 @@ while the small-signal gain falls by 4 to 5 dB.
 ## Results
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
-commit dd1968f with an empty HOME, which ended with exit 0 after about 23
-minutes on this machine. Later commits change only documents and the pending
-list, except 7842730, which tidies the mu deck and a test in the core script
-without changing their output. Clean-clone `.ci/run`s on a4adf04 (about 21
-minutes) and on 7842730 (about 24 minutes) each ended with exit 0 and every
-row's value equal to these. The driver's rows are simulated on the merged extraction of the drawn
-core (`extracted core`), with the preamp, bias replica and op-amp from their
-schematics, the control decode from the routed netlist of kit cells that the
-OpenROAD flow writes, and every coil, decoupling, switch driver and output
-network from the SPICE above them. `hd2` is the model's figure from the pair
-imbalance that the mismatch bench measured on the extracted core (with each
-gate's drive through the gate network), the worst of 20 fixed seeds at each
-corner. `oip3` is the model's, `model_agreement` compares the model with the
+commit 9938c31 with an empty HOME, which ended with exit 0 after 42
+minutes on this machine. Later commits change only documents and the
+pending list. The driver's rows are simulated on the merged extraction of
+the drawn core (`extracted core`), with the preamp, bias replica, op-amp and
+cascode rail from their schematics, the control decode from the routed
+netlist of kit cells that the OpenROAD flow writes, and every coil,
+decoupling, switch driver and output network from the SPICE above them.
+The rail's own rows (`rail_*`) come from the rail bench, which simulates
+the rail's leaves alone from their schematics with stand-ins for their
+loads. `hd2` is the model's figure from the pair imbalance that the
+mismatch bench measured on the extracted core (with each gate's drive
+through the gate network), the worst of 20 fixed seeds at each corner.
+`oip3` is the model's, `model_agreement` compares the model with the
 transistors at tt, the logic rows come from Icarus, and the flow rows from
-the routed decode. `s11_high_slow_hot` is slow_cold's devices, supply and
-passives at 85 °C. The verdict of `signoff/sisterpairdriver.toml` was
-`SIGNOFF OPEN`: every failing item is on the pending list, and its four
-planted faults were caught (pair 2's coupling capacitors swapped, by
-`gain_min`; a coupling capacitor wired to the other side's gate, by `hd2`;
-the neutralisation capacitors wired to their own side's node, by
-`stability_high`; an inverted range decode, by the logic bench). The rows
-from `preamp_stability` on are the project's own.
+the routed decode. `s11_high_slow_hot` and `rail_window_slow_hot` are
+slow_cold's devices, supply and passives at 85 °C. The verdict of
+`signoff/sisterpairdriver.toml` was `SIGNOFF OPEN`: its one failing row,
+`lv_stress`, is on the pending list, and its five planted faults were
+caught (pair 2's coupling capacitors swapped, by `gain_min`; a coupling
+capacitor wired to the other side's gate, by `hd2`; the rail clamp's gate
+wired to vdd, by `rail_window_slow_hot`; the neutralisation capacitors
+wired to their own side's node, by `stability_high`; an inverted range
+decode, by the logic bench). The rows from `preamp_stability` on are the
+project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain_min | ≥ 13 | 15 | 16.21 | 13.48 | dB | extracted core |
-| gain_max | ≤ 19 | 16.34 | 16.96 | 16.34 | dB | extracted core |
-| op1db_high | ≥ 14 | 19.71 | 15.71 | 20.63 | dBm | extracted core |
-| op1db_low | ≥ 8 | 13.73 | 11.71 | 14.49 | dBm | extracted core |
-| range_step | ≥ 4.5 and ≤ 7.5 | 5.979 | 3.992 (miss) | 6.14 | dB | extracted core |
-| pae | ≥ 15 | 21.58 | 15.25 | 20.57 | % | extracted core |
-| hd2 | ≤ -35 | -50.85 | -51.43 | -49.73 | dBc | model, from extracted core imbalance |
-| s11_high | ≤ -10 | -14.37 | -12.47 | -11 | dB | extracted core |
-| s11_low | ≤ -10 | -12.89 | -16.63 | -10.91 | dB | extracted core |
-| iq_high | ≤ 50 | 43.2 | – | – | mA | extracted core |
-| iq_low | ≤ 32 | 30.51 | – | – | mA | extracted core |
-| function_typ | ≥ 13 and ≤ 19 | 16.15 | – | – | dB | extracted core |
-| function | ≥ 13 and ≤ 19 | 16.15 | 16.88 | 15.38 | dB | extracted core |
-| bias_pm_high | ≥ 45 | 70.8 | 74.51 | 66.75 | deg | extracted core |
-| bias_pm_low | ≥ 45 | 70.14 | 73.81 | 66.13 | deg | extracted core |
-| startup | ≤ 2 | 0.7356 | 0.8051 | 0.6277 | us | extracted core |
-| model_agreement | ≤ 1 | 0.0543 | – | – | dB | model against extracted core |
+| gain_min | ≥ 13 | 15.06 | 16.57 | 13.34 | dB | extracted core |
+| gain_max | ≤ 19 | 16.49 | 17.1 | 16.06 | dB | extracted core |
+| op1db_high | ≥ 14 | 19.72 | 18.36 | 20.71 | dBm | extracted core |
+| op1db_low | ≥ 8 | 13.71 | 12.38 | 14.88 | dBm | extracted core |
+| range_step | ≥ 4.5 and ≤ 7.5 | 6.004 | 5.983 | 5.834 | dB | extracted core |
+| pae | ≥ 15 | 20.29 | 18.76 | 21.51 | % | extracted core |
+| hd2 | ≤ -35 | -50.24 | -51.45 | -49.39 | dBc | model, from extracted core imbalance |
+| s11_high | ≤ -10 | -13.62 | -15 | -11.75 | dB | extracted core |
+| s11_low | ≤ -10 | -12.61 | -15.03 | -11.26 | dB | extracted core |
+| iq_high | ≤ 50 | 43.93 | – | – | mA | extracted core |
+| iq_low | ≤ 32 | 31.24 | – | – | mA | extracted core |
+| function_typ | ≥ 13 and ≤ 19 | 16.25 | – | – | dB | extracted core |
+| function | ≥ 13 and ≤ 19 | 16.25 | 17.06 | 15.21 | dB | extracted core |
+| bias_pm_high | ≥ 45 | 70.92 | 74.6 | 66.76 | deg | extracted core |
+| bias_pm_low | ≥ 45 | 70.23 | 73.86 | 66.11 | deg | extracted core |
+| startup | ≤ 2 | 0.993 | 1.31 | 0.844 | us | extracted core |
+| model_agreement | ≤ 1 | 0.4169 | – | – | dB | model against extracted core |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
-| flow_setup_slack | ≥ 0 | 13.91 | – | – | ns | routed logic (OpenROAD) |
-| flow_hold_slack | ≥ 0 | 1.153 | – | – | ns | routed logic (OpenROAD) |
+| flow_setup_slack | ≥ 0 | 13.92 | – | – | ns | routed logic (OpenROAD) |
+| flow_hold_slack | ≥ 0 | 1.152 | – | – | ns | routed logic (OpenROAD) |
 | flow_violations | ≤ 0 | 0 | – | – |  | routed logic (OpenROAD) |
-| oip3 (stretch) | ≥ 24 | 22.05 (miss) | 21.59 (miss) | 23.19 (miss) | dBm | model |
-| pae_typical (stretch) | ≥ 30 | 21.58 (miss) | – | – | % | extracted core |
-| preamp_stability | ≥ 45 | 180 | 121.7 | 103.8 | deg | extracted core |
-| overdrive_high | ≥ 2 | 7.128 | 9.421 | 6.503 | dB | extracted core |
-| overdrive_low | ≥ 2 | 8.939 | 9.776 | 8.166 | dB | extracted core |
-| lv_stress | ≤ 1.6 | 1.499 | 1.317 | 2.007 (miss) | V | extracted core |
-| hv_stress | ≤ 3.0 | 2.142 | 1.76 | 2.401 | V | extracted core |
-| gain_dip_high | ≤ 1 | 0.4426 | 0.4402 | 0.3691 | dB | extracted core |
-| gain_dip_low | ≤ 1 | 0.0099 | 0.0925 | 0 | dB | extracted core |
+| oip3 (stretch) | ≥ 24 | 22.45 (miss) | 21.5 (miss) | 23.26 (miss) | dBm | model |
+| pae_typical (stretch) | ≥ 30 | 20.29 (miss) | – | – | % | extracted core |
+| preamp_stability | ≥ 45 | 180 | 180 | 180 | deg | extracted core |
+| overdrive_high | ≥ 2 | 7.338 | 8.548 | 6.419 | dB | extracted core |
+| overdrive_low | ≥ 2 | 8.681 | 9.674 | 7.929 | dB | extracted core |
+| lv_stress | ≤ 1.6 | 1.527 | 1.341 | 2 (miss) | V | extracted core |
+| hv_stress | ≤ 3.0 | 2.164 | 1.923 | 2.395 | V | extracted core |
+| gain_dip_high | ≤ 1 | 0.4939 | 0.5224 | 0.3894 | dB | extracted core |
+| gain_dip_low | ≤ 1 | 0.0605 | 0.0995 | 0 | dB | extracted core |
 | stability_high | ≥ 1 | 1.015 | 1.013 | 1.017 |  | extracted core |
 | stability_low | ≥ 1 | 1.015 | 1.014 | 1.017 |  | extracted core |
-| s11_high_slow_hot | ≤ -10 | – | -8.732 (miss) | – | dB | extracted core |
+| s11_high_slow_hot | ≤ -10 | – | -10.41 | – | dB | extracted core |
+| rail_window | ≥ 1.2 and ≤ 1.45 | 1.327 | 1.363 | 1.254 | V | schematic, the rail's leaves alone |
+| rail_peak | ≤ 1.5 | 1.327 | 1.363 | 1.254 | V | schematic, the rail's leaves alone |
+| rail_peak_ramp | ≤ 1.5 | 1.327 | 1.363 | 1.254 | V | schematic, the rail's leaves alone |
+| rail_ok_time | ≤ 0.5 | 0.2491 | 0.4567 | 0.1933 | us | schematic, the rail's leaves alone |
+| rail_ok_falls | ≤ 0 | 0 | 0 | 0 |  | schematic, the rail's leaves alone |
+| rail_current | ≤ 0.8 | 0.5749 | 0.467 | 0.6839 | mA | schematic, the rail's leaves alone |
+| rail_pm_low | ≥ 45 | 77.07 | 77.96 | 79.07 | deg | schematic, the rail's leaves alone |
+| rail_pm_high | ≥ 45 | 79.68 | 80.59 | 81.27 | deg | schematic, the rail's leaves alone |
+| spur | ≤ -60 | -73.05 | -67.65 | -76.37 | dBc | extracted core |
+| rail_window_slow_hot | ≥ 1.2 and ≤ 1.45 | – | 1.425 | – | V | schematic, the rail's leaves alone |
 
 Rows marked (miss), the two stretch rows among them, are in `signoff/pending`
 with their reasons. The stretch rows gate nothing.
@@ -108,39 +120,43 @@ with their reasons. The stretch rows gate nothing.
 The core's own configuration, `signoff/core.toml`, ended with `SIGNOFF PASS`
 in the same run (DRC, LVS, extraction, its row and its planted layout fault,
 an open cascode node). Its row is from the merged extraction of the drawn
-core (`layout` below); the core's area is 1.6585 mm².
+core (`layout` below); the core's area is 1.7367 mm².
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| core_knee_current | ≥ 90 | 246.7 | 141.5 | 298.2 | mA | layout |
+| core_knee_current | ≥ 90 | 290.5 | 263.5 | 292.2 | mA | layout |
 
 The model's own figures in the same run, from its block runs on the extracted
 core at each corner (the transistors' figures are in the table above):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| small-signal gain, high / low range (dB) | 15.69 / 10.75 | 16.21 / 11.32 | 16.87 / 11.94 |
-| output 1 dB compression, high / low range (dBm) | 19.77 / 14.11 | 18.44 / 12.79 | 20.85 / 15.10 |
-| PAE at compression, high / low range (%) | 23.64 / 14.72 | 21.80 / 12.89 | 28.27 / 17.42 |
-| gain expansion, high / low range (dB) | 5.85 / 5.56 | 4.12 / 4.33 | 5.85 / 5.22 |
-| output IP3, high / low range (dBm) | 22.05 / 16.35 | 21.59 / 15.46 | 23.19 / 17.44 |
-| per-drain load, high / low range (Ω) | 21.67 / 30.71 | 21.84 / 30.55 | 21.27 / 30.13 |
+| small-signal gain, high / low range (dB) | 17.46 / 10.22 | 17.67 / 12.56 | 17.63 / 10.94 |
+| output 1 dB compression, high / low range (dBm) | 20.14 / 14.11 | 19.19 / 13.26 | 20.93 / 14.98 |
+| PAE at compression, high / low range (%) | 29.86 / 13.87 | 28.73 / 16.17 | 30.49 / 15.38 |
+| gain expansion, high / low range (dB) | 5.34 / 5.71 | 4.89 / 4.55 | 5.43 / 5.49 |
+| output IP3, high / low range (dBm) | 22.45 / 16.41 | 21.50 / 15.56 | 23.26 / 17.32 |
+| per-drain load, high / low range (Ω) | 21.63 / 30.64 | 21.77 / 30.43 | 21.38 / 30.35 |
 | output network efficiency, high / low range | 0.55 / 0.35 | 0.56 / 0.35 | 0.54 / 0.35 |
 
-The model holds the transistors' compression within 1 dB at tt only
-(`model_agreement`, 0.054 dB). At slow_cold it places the high range's
-compression 2.7 dB above the transistors' (18.44 against 15.71 dBm), and at
-every corner its gain expansion is larger than the transistors'. The
-datasheet (`doc/datasheet.rst`) carries the same run's tables, its other
-figures and the plots of gain and PAE against output power and of the band,
-drawn by `scripts/plot_datasheet.py` from this run.
+The model holds the transistors' compression within 0.42 dB at tt
+(`model_agreement`; 20.14 against 19.72 dBm). It places the high range's
+compression 0.83 dB above the transistors' at slow_cold (19.19 against
+18.36 dBm) and 0.22 dB above at fast_hot, and at every corner its gain
+expansion and PAE are larger than the transistors'. The datasheet
+(`doc/datasheet.rst`) carries the same run's tables, its other figures and
+the plots of gain and PAE against output power and of the band, drawn by
+`scripts/plot_datasheet.py` from this run.
 
-In that run each bench took, per corner, 3 to 8 s (ac, loop, mu), 16 to 18 s
-(prestab), 20 to 34 s (startup), 24 to 28 s (model), 94 to 98 s (func), 1.6
-to 3.6 s per seed (hd2) and 669 to 770 s (pstep, both ranges); agree took
-175 s at tt, the flow 59 s inside the driver's configuration and 61 s in
-`make flow`, the logic 0.1 s. The driver's configuration took 1045 s and the
-core's 542 s beside it.
+In that run each bench took, per corner, 4 to 14 s (ac, loop, mu), 16 to
+37 s (prestab), 36 to 45 s (model), 97 to 104 s (spur), 146 to 153 s
+(func), 363 to 543 s (rail), 712 to 970 s (startup), 1.7 to 3.8 s per seed
+(hd2) and 1146 to 1223 s (pstep, both ranges, with the pump running); agree
+took 337 s at tt, the flow 59 s inside the driver's configuration and 65 s
+in `make flow`, the logic 0.2 s. The driver's configuration took 1851 s and
+the core's 599 s beside it. pstep sets the run's length: the pump's edges
+hold its time step, so it takes about 20 minutes a corner where it took 11
+to 13 before the rail, and the whole run is past its 30-minute aim.
 
 ## The drawn core
 
@@ -149,12 +165,12 @@ core's 542 s beside it.
 The core (pairs with their neutralisation capacitors, cross-connected drain
 capacitors, range switches and drain trims) is drawn by one Magic script,
 `layout/core.tcl`, from the sizes and the capacitors' wiring in the leaf
-netlists. It measures 1287.8 × 1287.8 µm (1.66 mm²), is clean in the kit's
+netlists. It measures 1317.8 × 1317.8 µm (1.74 mm²), is clean in the kit's
 DRC deck and matches its schematic in LVS. Its own configuration,
 `signoff/core.toml`, holds one row on the extracted core (the lowest drain
 current of the eight drains at the knee) and catches a planted layout fault.
 The driver's configuration simulates the core from this extraction, merged
-back to the schematic's 88 instances with every capacitance kept. The drawn
+back to the schematic's 104 instances with every capacitance kept. The drawn
 cascode couples each drain to its own cascode node with 2.5 pF, mostly
 through the kit device's strips. A 1.5 pF capacitor from each drain to the
 antiphase cascode node, drawn inside each pair, cancels 60% of it, which
@@ -227,8 +243,10 @@ hysteresis, so the load step of the pairs' cascode-gate decoupling at
 enable and at a range change does not toggle rail_ok.
 
 Each corner of the source ring carries the dc and second-harmonic current of
-two devices, so the ground connection of the corners must be short: with
-0.3 nH per corner strap the range step falls to 4.4 dB at slow_cold.
+two devices to vss through a 0.3 nH strap. The gate network is tuned with
+this source inductance, so the straps must be drawn to it and not shorter:
+the design review's run with 0.05 nH straps on an earlier cut lost 1.2 dB
+of range step at slow_cold.
 
 ## Benches
 
