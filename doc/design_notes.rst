@@ -1430,8 +1430,8 @@ that, and the rest was not traced.
 The stack and model benches hold the cascode gate at 1.3 V at every corner,
 the rail's level at tt to within 30 mV; they do not follow the rail's
 corner levels of 1.25 to 1.36 V. With this sweep the model's compression at
-tt lies 0.42 dB above the transistors' (model_agreement), where it lay
-0.96 dB off with the stack swept at vdd.
+tt lies 0.42 dB above the transistors' (model_agreement), inside the 0.5 dB
+aimed at.
 
 Preamp compression on the rail
 ------------------------------
@@ -1474,9 +1474,10 @@ The short benches (ac, mu, loop, prestab, startup, rail and stack) were run
 once at the four crossings on the design of the clean-clone run named in
 the README (one ``signoff sim`` with the crossings added as corners for
 that run only). The datasheet's crossing table holds the figures. Every
-row that these benches print holds there except iq_low, and the gain spans 13.34 to 17.10 dB over the corners and
-crossings, a spread of 3.76 dB, inside the 4 dB that the plan allows.
-iq_low at fast_wcs is 33.3 mA, over the 32 mA held at tt only.
+row that these benches print holds there except iq_low, which is 33.3 mA
+at fast_wcs against the 32 mA held at tt only. The gain spans 13.34 to
+17.10 dB over the corners and crossings, a spread of 3.76 dB, inside the
+4 dB that the plan allows.
 
 The same run also simulated each crossing at 85 °C, because one row of the
 configuration asks for 85 °C. That put slow devices with best-case passives
@@ -1493,4 +1494,6 @@ The clean-clone CI run took 42 minutes against its 30-minute aim, with the
 driver's configuration at 1851 s. pstep sets it: with the pump running its
 two ranges take 19 to 20 minutes per corner, where they took 11 to 13
 before the rail, and the rail and startup benches (6 to 9 and 12 to 16
-minutes per corner) run beside it. No change was made to shorten it.
+minutes per corner) run beside it. A second clean-clone run, with less else
+on the machine, took 31 minutes, with pstep at 15 to 16 minutes per corner.
+No change was made to shorten it.

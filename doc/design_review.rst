@@ -149,7 +149,7 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - medium
      - Units written as one kit instance with m in the schematic and the merged extraction.
      - bench run times printed by CI
-     - pstep takes 19 to 20 minutes per corner for both ranges with the pump running (11 to 13 before the rail), and the whole CI 42 minutes, past its 30-minute aim.
+     - pstep takes 19 to 20 minutes per corner for both ranges with the pump running (11 to 13 before the rail), and the whole CI 42 minutes, past its 30-minute aim (31 minutes in a second clean-clone run with less else on the machine).
    * - R21
      - The drawn core couples each drain to its cascode node with 3.0 pF, mostly the kit device's own interleaved strips, and adds 3.7 to 4.3 pF to the drains and cascode nodes, which detuned the passives (found on the extracted core).
      - high
@@ -239,7 +239,7 @@ gain. Ac sweeps and crossing runs are dev runs described in the design notes.
      - medium
      - The transient driver benches start from an initial condition on the pump's reservoir with the pump running; the small-signal benches hold the reservoir at 1.9 vdd from the chip's vss; every driver bench fails if vcg is outside 1.2 to 1.45 V at its start; startup reads settling on supply current averaged over four pump periods.
      - CI prints every bench's time; startup row
-     - pstep 1146 to 1223 s per corner, startup 712 to 970 s, rail 363 to 543 s; the whole CI 42 minutes, past its 30-minute aim. startup 0.99, 1.31 and 0.84 us.
+     - pstep 1146 to 1223 s per corner, startup 712 to 970 s, rail 363 to 543 s; the whole CI 42 minutes, past its 30-minute aim (31 minutes in a second run). startup 0.99, 1.31 and 0.84 us.
    * - R36
      - With rail_ok gating bias_en the start-up is serial, leaving little of the 2 us. Turning pairs on draws the charge of 72 pF of cascode-gate decoupling at enable (36 pF at a range change) from the rail, which can pull vcg back through rail_ok's hysteresis and toggle the pairs.
      - medium

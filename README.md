@@ -44,7 +44,8 @@ while the small-signal gain falls by 4 to 5 dB.
 Every figure below is from the whole `.ci/run` made on a clean clone of
 commit 9938c31 with an empty HOME, which ended with exit 0 after 42
 minutes on this machine. Later commits change only documents and the
-pending list. The driver's rows are simulated on the merged extraction of
+pending list. A second clean-clone `.ci/run`, on 8702330, ended with exit 0
+after 31 minutes with every row's value equal to these. The driver's rows are simulated on the merged extraction of
 the drawn core (`extracted core`), with the preamp, bias replica, op-amp and
 cascode rail from their schematics, the control decode from the routed
 netlist of kit cells that the OpenROAD flow writes, and every coil,
@@ -155,8 +156,10 @@ In that run each bench took, per corner, 4 to 14 s (ac, loop, mu), 16 to
 took 337 s at tt, the flow 59 s inside the driver's configuration and 65 s
 in `make flow`, the logic 0.2 s. The driver's configuration took 1851 s and
 the core's 599 s beside it. pstep sets the run's length: the pump's edges
-hold its time step, so it takes about 20 minutes a corner where it took 11
-to 13 before the rail, and the whole run is past its 30-minute aim.
+hold its time step, so it takes 19 to 20 minutes a corner where it took 11
+to 13 before the rail, and the whole run is past its 30-minute aim. In the
+second run, with less else on the machine, pstep took 15 to 16 minutes a
+corner, the driver's configuration 1470 s and the whole run 31 minutes.
 
 ## The drawn core
 
