@@ -3,6 +3,7 @@ small-signal gain and input match
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
 .include $ROOT/benches/rail_hold.sp
+.include $ROOT/benches/rail_level.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 1 0
@@ -13,7 +14,6 @@ vsrc_n src_n 0 dc 0 ac 1 180
 * angle is referred to the drain current and not to the gate drive.
 vtvdd tvdd 0 {vdd}
 * regulated cascode-gate rail of the test core
-.param vcg_bench=1.3
 vtvcg tvcg 0 {vcg_bench}
 vtvg tvg 0 0.5
 vton ton 0 {vdd}
@@ -46,7 +46,7 @@ set num_threads=1
 op
 let vcg_start_v = v(xdut.vcg)
 echo "vcg_start_v = $&vcg_start_v"
-if vcg_start_v < 1.2 | vcg_start_v > 1.45
+if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
   echo "the cascode-gate rail is outside its window"
   quit 1
 end

@@ -5,7 +5,7 @@ core drain current at the knee
 .param vgate=1.1 vknee=0.3
 vsup vdd 0 {vdd}
 * regulated cascode-gate rail, settled
-.param vcg_bench=1.3
+.include $ROOT/benches/rail_level.sp
 vvcg vcg 0 {vcg_bench}
 vgate g 0 {vgate}
 vknee k 0 {vknee}

@@ -5,6 +5,7 @@ whole driver at a small tone
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
 .include $ROOT/benches/rail_start.sp
+.include $ROOT/benches/rail_level.sp
 .param amp=0.01
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
@@ -19,7 +20,7 @@ tran 2p 40.816n 0 2p
 * stop unless the rail started inside its window
 let vcg_start_v = v(xdut.vcg)[0]
 echo "vcg_start_v = $&vcg_start_v"
-if vcg_start_v < 1.2 | vcg_start_v > 1.45
+if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
   echo "the cascode-gate rail is outside its window"
   quit 1
 end

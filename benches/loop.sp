@@ -34,6 +34,7 @@ vbrk brk 0 dc 0 ac 1
 
 * pump reservoir held, as in benches/rail_hold.sp
 vpump_hold xrail.vpump vss {1.9*vdd}
+.include $ROOT/benches/rail_level.sp
 
 .control
 set num_threads=1
@@ -42,7 +43,7 @@ set num_threads=1
 op
 let vcg_start_v = v(vcg)
 echo "vcg_start_v = $&vcg_start_v"
-if vcg_start_v < 1.2 | vcg_start_v > 1.45
+if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
   echo "the cascode-gate rail is outside its window"
   quit 1
 end

@@ -13,7 +13,7 @@ pair imbalance of the core
 * supply and control
 vvdd vdd 0 {vdd}
 * regulated cascode-gate rail, settled
-.param vcg_bench=1.3
+.include $ROOT/benches/rail_level.sp
 vvcg vcg 0 {vcg_bench}
 von1 on1 0 {vdd}
 von2 on2 0 {vdd}

@@ -11,6 +11,7 @@ model input network
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
 .include $ROOT/benches/rail_hold.sp
+.include $ROOT/benches/rail_level.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 0.5 0
@@ -31,7 +32,7 @@ while round < 2
   op
   let vcg_start_v = v(xdut.vcg)
   echo "vcg_start_$range = $&vcg_start_v"
-  if vcg_start_v < 1.2 | vcg_start_v > 1.45
+  if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
     echo "the cascode-gate rail is outside its window"
     quit 1
   end

@@ -13,7 +13,7 @@ model output network
 .param vgd=0.45
 vsup vdd 0 {vdd}
 * regulated cascode-gate rail, settled
-.param vcg_bench=1.3
+.include $ROOT/benches/rail_level.sp
 vvcg vcg 0 {vcg_bench}
 vgt g 0 {vgd}
 von on 0 {vdd}

@@ -12,7 +12,7 @@ model stack sweep
 .param vgd=0.45 vdrain={vdd}
 vsup vdd 0 {vdd}
 * regulated cascode-gate rail, settled
-.param vcg_bench=1.3
+.include $ROOT/benches/rail_level.sp
 vvcg vcg 0 {vcg_bench}
 vdrn dn 0 dc {vdrain} ac 0
 vd1a dn d1a 0

@@ -3,6 +3,7 @@ two-port stability of the whole driver, both ranges
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
 .include $ROOT/benches/rail_hold.sp
+.include $ROOT/benches/rail_level.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 vsrc_p src_p 0 dc 0 ac 1 0
@@ -15,7 +16,7 @@ set num_threads=1
 op
 let vcg_start_v = v(xdut.vcg)
 echo "vcg_start_v = $&vcg_start_v"
-if vcg_start_v < 1.2 | vcg_start_v > 1.45
+if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
   echo "the cascode-gate rail is outside its window"
   quit 1
 end

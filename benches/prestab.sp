@@ -27,6 +27,7 @@ xdut rfin_p rfin_n rfout_p rfout_n en range_hi iref vdd vss sisterpairdriver
 * pump reservoir held at its settled level on the chip's ground, as in
 * benches/rail_hold.sp, which names the rig's nodes
 vpump_hold xdut.xrail.vpump vss {1.9*vdd}
+.include $ROOT/benches/rail_level.sp
 
 .control
 set num_threads=1
@@ -35,7 +36,7 @@ set num_threads=1
 op
 let vcg_start_v = v(xdut.vcg)
 echo "vcg_start_v = $&vcg_start_v"
-if vcg_start_v < 1.2 | vcg_start_v > 1.45
+if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
   echo "the cascode-gate rail is outside its window"
   quit 1
 end

@@ -10,6 +10,7 @@ pump spur at the output, high range near its 1 dB point
 .include $ROOT/spice/sisterpairdriver.sp
 .include $ROOT/benches/rig.sp
 .include $ROOT/benches/rail_start.sp
+.include $ROOT/benches/rail_level.sp
 ven en_drive 0 {vdd}
 vrange range_drive 0 {vdd}
 
@@ -31,7 +32,7 @@ tran 5p 55n 0 5p
 * stop unless the rail started inside its window
 let vcg_start_v = v(xdut.vcg)[0]
 echo "vcg_start_v = $&vcg_start_v"
-if vcg_start_v < 1.2 | vcg_start_v > 1.45
+if vcg_start_v < vcg_floor | vcg_start_v > vcg_ceiling
   echo "the cascode-gate rail is outside its window"
   quit 1
 end

@@ -7,7 +7,7 @@ stack characterisation
 .param vgd=0.47 vdr={vdd}
 vsup vdd 0 {vdd}
 * regulated cascode-gate rail, settled
-.param vcg_bench=1.3
+.include $ROOT/benches/rail_level.sp
 vvcg vcg 0 {vcg_bench}
 vda da 0 dc {vdr} ac 0
 edb db 0 da 0 1

@@ -11,11 +11,10 @@ ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
 vrange range_drive 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
 vsrc_p src_p 0 0
 vsrc_n src_n 0 0
-.options method=gear reltol=1e-4
 * The pump's edges set the time step here, so this bench alone runs at
 * ngspice's default relative tolerance of 0.1%, twenty times finer than
 * its 2% settling band.
-.options reltol=1e-3
+.options method=gear reltol=1e-3
 .save i(vvdd) v(en) v(xdut.vcg) v(xdut.rail_ok) v(xdut.xrail.clk) l.xdut.xrf.xdat.lp1a#branch l.xdut.xrf.xdat.lp2a#branch
 + @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 .control

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
+from .harmonics import Window
 from .rawfile import RawFileError, read_transient
 
 # Four-term Blackman-Harris window: 92 dB sidelobes past its main lobe of 4 bins either side
@@ -40,16 +40,6 @@ def clock_frequency(time, clock):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def even_grid(time, values, start, stop, rate):
-    """Values resampled on an even grid from start to stop by a spline through the simulator's points."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    count = int(np.floor((stop - start) * rate))
-    grid = start + np.arange(count) / rate
-    return grid, CubicSpline(time[keep], values[keep])(grid)
-
-
 def tone_amplitude(grid, values, freq):
     """Peak amplitude of one tone, Blackman-Harris windowed over the whole grid."""
     phase = 2 * np.pi * np.arange(len(grid)) / len(grid)
@@ -75,8 +65,9 @@ def measure(vectors, carrier, window):
             f"(needs at least {MIN_OFFSET_BINS / pump * 1e9:.1f} ns)"
         )
 
-    # Tones
-    grid, output = even_grid(time, vectors["vout"], start, stop, POINTS_PER_CYCLE * carrier)
+    # Tones over whole carrier cycles, on the harmonics' even grid
+    span = Window(time, stop, round(window * carrier), carrier, POINTS_PER_CYCLE)
+    grid, output = span.grid, span.resample(vectors["vout"])
     wanted = tone_amplitude(grid, output, carrier)
     if not wanted > 0:
         raise SpurError("no carrier at the output")

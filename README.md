@@ -280,7 +280,7 @@ of range step at slow_cold.
 | `spice/` | SPICE above the leaf cells: coil model, gate network, core, output transformer (dat), cascode-node coils (xnode), source ring, decoupling, switch drivers, cascode rail (cg_rail), top level |
 | `rtl/` | the range and enable decode in SystemVerilog and its two Icarus benches |
 | `flow/ctrl/` | the decode's settings, constraints and report scripts for the kit's stock OpenROAD flow, whose routed netlist (`build/flow/ctrl.spice`) the analog benches simulate |
-| `benches/` | ngspice decks, the shared bench rig, and the rail's starting state for the driver benches (`rail_start.sp`, `rail_hold.sp`) |
+| `benches/` | ngspice decks, the shared bench rig, the rail's starting state for the driver benches (`rail_start.sp`, `rail_hold.sp`), and the rail's window and the core benches' rail level (`rail_level.sp`) |
 | `layout/` | the core's Magic script, the merge of its extraction, its picture and make rules |
 | `sisterpairdriver/` | the stepped-power measurement, the model of the distributed active transformer (`model.py`, its block runs in `blocks.py`) and the command benches |
 | `tests/` | tests of the measurement and the model, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
