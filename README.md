@@ -43,9 +43,13 @@ while the small-signal gain falls by 4 to 5 dB.
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
 commit 9938c31 with an empty HOME, which ended with exit 0 after 42
-minutes on this machine. Later commits change only documents and the
-pending list. A second clean-clone `.ci/run`, on 8702330, ended with exit 0
-after 31 minutes with every row's value equal to these. The driver's rows are simulated on the merged extraction of
+minutes on this machine. A second clean-clone `.ci/run`, on 8702330, ended
+with exit 0 after 31 minutes with every row's value equal to these. Later
+commits change documents and the pending list, except 29a4440, which moves
+the benches' rail window and the core benches' rail level into one file,
+lets the spur measurement resample on the harmonics' window and sets the
+startup bench's tolerance once. A third clean-clone `.ci/run`, on 29a4440,
+ended with exit 0 after 29 minutes with every row's value equal to these. The driver's rows are simulated on the merged extraction of
 the drawn core (`extracted core`), with the preamp, bias replica, op-amp and
 cascode rail from their schematics, the control decode from the routed
 netlist of kit cells that the OpenROAD flow writes, and every coil,
