@@ -30,7 +30,7 @@ build/layout/core_schematic.spice: $(LAYOUT_NETLISTS) layout/layout.mk
 
 layout-extracted: build/layout/core_extracted.spice
 
-# Magic's extraction with every device merged back to its schematic instance
+# Magic's extraction with equal parallel fingers of each MOS device grouped by m
 build/layout/core_extracted.spice: build/layout/core.gds build/layout/core_schematic.spice layout/extract
 	signoff extract -D merged= signoff/core.toml core
 	python3 layout/extract build/extracted/core.spice build/layout/core_schematic.spice $@
