@@ -1,6 +1,6 @@
 preamp feedback loop gain
 * The prestab command puts the corner's models, seed and cells ahead of this
-* deck, with a Tian probe (vprobe, iprobe) at the output end of each feedback
+* deck, with a Tian probe (vprobe, iprobe) at the drain end of each feedback
 * resistor inside the preamp.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sisterpairdriver.sp
@@ -78,7 +78,7 @@ foreach range high low
       alter @i.xdut.xrf.xpre.iprobep[acmag] = 0
       alter @i.xdut.xrf.xpre.iproben[acmag] = 0
       ac dec 100 100meg 20g
-      let v1 = v(xdut.xrf.pre_p)
+      let v1 = v(xdut.xrf.xpre.cp)
       let i1 = i(v.xdut.xrf.xpre.vprobep)
       set first = $curplot
 
@@ -88,7 +88,7 @@ foreach range high low
       alter @i.xdut.xrf.xpre.iprobep[acmag] = 1
       alter @i.xdut.xrf.xpre.iproben[acmag] = sign
       ac dec 100 100meg 20g
-      let v2 = v(xdut.xrf.pre_p)
+      let v2 = v(xdut.xrf.xpre.cp)
       let i2 = i(v.xdut.xrf.xpre.vprobep)
 
       * loop gain after Tian, positive for negative feedback

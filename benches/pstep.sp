@@ -40,7 +40,7 @@ bsrc_n src_n 0 v = -v(env)*sin(2*pi*2.45e9*time)
 + v(xdut.xrf.xcore.xs1_ta) v(xdut.xrf.xcore.xs1_tb) v(xdut.xrf.xcore.xs2_ta) v(xdut.xrf.xcore.xs2_tb)
 + v(xdut.xrf.xcore.xs1_shift) v(xdut.xrf.xcore.xs1_shift_b) v(xdut.xrf.xcore.xs2_shift) v(xdut.xrf.xcore.xs2_shift_b) v(xdut.on2)
 + v(xdut.on2_b)
-+ v(xdut.xrf.xpre.gp) v(xdut.xrf.xpre.gn) v(xdut.xrf.xpre.cp) v(xdut.xrf.xpre.cn)
++ v(xdut.xrf.gate_p) v(xdut.xrf.gate_n) v(xdut.xrf.xpre.cp) v(xdut.xrf.xpre.cn)
 
 .control
 set num_threads=1
@@ -153,11 +153,11 @@ while round < 2
 
   * preamp and its cascodes
   let lv_prep_vds = v(xdut.xrf.xpre.cp) - v(vss_chip)
-  let lv_prep_vgs = v(xdut.xrf.xpre.gp) - v(vss_chip)
-  let lv_prep_vgd = v(xdut.xrf.xpre.gp) - v(xdut.xrf.xpre.cp)
+  let lv_prep_vgs = v(xdut.xrf.gate_p) - v(vss_chip)
+  let lv_prep_vgd = v(xdut.xrf.gate_p) - v(xdut.xrf.xpre.cp)
   let lv_pren_vds = v(xdut.xrf.xpre.cn) - v(vss_chip)
-  let lv_pren_vgs = v(xdut.xrf.xpre.gn) - v(vss_chip)
-  let lv_pren_vgd = v(xdut.xrf.xpre.gn) - v(xdut.xrf.xpre.cn)
+  let lv_pren_vgs = v(xdut.xrf.gate_n) - v(vss_chip)
+  let lv_pren_vgd = v(xdut.xrf.gate_n) - v(xdut.xrf.xpre.cn)
   let hv_prep_vds = pre_p - v(xdut.xrf.xpre.cp)
   let hv_pren_vds = pre_n - v(xdut.xrf.xpre.cn)
   let hv_prep_vgd = pre_p - v(xdut.vcg)

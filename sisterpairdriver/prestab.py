@@ -6,11 +6,11 @@ from pathlib import Path
 from .command import ROOT, BenchError, run_ngspice, signoff_paths, write_deck
 
 DECK = ROOT / "benches" / "prestab.sp"
-SIDES = (("p", "out_p"), ("n", "out_n"))
+SIDES = (("p", "cp"), ("n", "cn"))
 
 
 def insert_probes(netlist):
-    """The cells with a Tian probe between each preamp output and its feedback resistor."""
+    """The cells with a Tian probe between each common-source drain and its feedback resistor."""
     match = re.search(r"^\.subckt\s+preamp\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BenchError("the cells hold no preamp subcircuit")

@@ -15,9 +15,11 @@
 .subckt rf_chain rfin_p rfin_n rfout_p rfout_n ipre vg
 + on1 on1_b on2 on2_b on3 on3_b on4 on4_b vcg vdd vss
 
-* preamp and its centre-tapped load
-xpre rfin_p rfin_n pre_p pre_n ipre vdd vss vcg preamp
-xload pre_p pre_n vdd coil_ct l=2n $ tunes the 320-unit cascode drains with the gate network
+* preamp, its gate coil and its centre-tapped load
+xpre rfin_p rfin_n pre_p pre_n ipre vdd vss vcg gate_p gate_n preamp
+xgin gate_p gate_n coil l=7n $ resonates the input devices' gates in the band, so the feedback alone sets the match
+xload pre_p pre_n vdd coil_ct l=1.7n $ tunes the 320-unit cascode drains with the gate network
+xrload pre_p pre_n vss rsil w=2u l=85u b=0 m=1 $ 300 ohm: flattens the band, and its temperature coefficient offsets the devices' gain
 
 * gate network
 xgate pre_p pre_n vg g1a g1b g2a g2b g3a g3b g4a g4b vss gate_net

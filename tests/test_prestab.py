@@ -8,11 +8,12 @@ PREAMP = """* other cell
 .subckt other a b
 XR9 out_p b vss rsil w=2u l=32u m=1 b=0
 .ends
-.subckt preamp in_p in_n out_p out_n vb vdd vss
-XM1 cp gp vss vss sg13_lv_nmos w=480u l=0.13u ng=240 m=1
-XR1 out_p fp vss rsil w=2u l=32u m=1 b=0
-XR2 out_n fn vss rsil w=2u l=32u m=1 b=0
-XC1 fp gp cap_cmim w=52u l=52u m=1
+.subckt preamp in_p in_n out_p out_n vb vdd vss vcg gate_p gate_n
+XM1 cp gate_p vss vss sg13_lv_nmos w=800u l=0.13u ng=400 m=1
+XM5 out_p vcg cp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=320
+XR1 cp fp vss rsil w=2u l=24u m=1 b=0
+XR2 cn fn vss rsil w=2u l=24u m=1 b=0
+XC1 fp gate_p cap_cmim w=52u l=52u m=1
 .ends
 """
 
@@ -20,10 +21,12 @@ XC1 fp gp cap_cmim w=52u l=52u m=1
 def test_probes_at_feedback_resistors():
     text = insert_probes(PREAMP)
     assert "XR1 probe_p fp vss rsil" in text
-    assert "vprobep out_p probe_p dc 0 ac 0" in text
-    assert "iprobep 0 out_p dc 0 ac 0" in text
+    assert "vprobep cp probe_p dc 0 ac 0" in text
+    assert "iprobep 0 cp dc 0 ac 0" in text
     assert "XR2 probe_n fn vss rsil" in text
-    assert "vproben out_n probe_n dc 0 ac 0" in text
+    assert "vproben cn probe_n dc 0 ac 0" in text
+    # The cascode keeps its drain and source
+    assert "XM5 out_p vcg cp vss" in text
     # Other cells keep their nets
     assert "XR9 out_p b vss rsil" in text
 
@@ -34,8 +37,8 @@ def test_no_preamp():
 
 
 def test_feedback_resistor_missing_or_doubled():
-    with pytest.raises(BenchError, match="one rsil feedback resistor on out_n .* found 0"):
-        insert_probes(PREAMP.replace("XR2 out_n fn", "XR2 fn fn"))
-    doubled = PREAMP.replace("XC1 fp gp", "XR5 out_p fq vss rsil w=2u l=32u m=1 b=0\nXC1 fp gp")
-    with pytest.raises(BenchError, match="on out_p in the preamp, found 2"):
+    with pytest.raises(BenchError, match="one rsil feedback resistor on cn .* found 0"):
+        insert_probes(PREAMP.replace("XR2 cn fn", "XR2 fn fn"))
+    doubled = PREAMP.replace("XC1 fp gate_p", "XR5 cp fq vss rsil w=2u l=24u m=1 b=0\nXC1 fp gate_p")
+    with pytest.raises(BenchError, match="on cp in the preamp, found 2"):
         insert_probes(doubled)
