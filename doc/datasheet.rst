@@ -3,9 +3,11 @@ sisterpairdriver datasheet
 
 sisterpairdriver is a 2.4 GHz transmit driver for the Wi-Fi radio of an
 access-point chip, in IHP SG13G2. It is a distributed active transformer
-power amplifier. A cascoded preamp with resistive shunt feedback sets the
-input match and drives four cascoded push-pull pairs through a network of
-cross-connected gate coils. Each pair is an ``sg13_lv_nmos`` common-source
+power amplifier. A cascoded preamp drives four cascoded push-pull pairs
+through a network of cross-connected gate coils. Resistive shunt feedback
+around the preamp's common-source devices sets the input match, and a coil
+across their gates resonates their capacitance, so the match is the same in
+both ranges. Each pair is an ``sg13_lv_nmos`` common-source
 device under an ``sg13_hv_nmos`` common-gate device. The four pairs drive
 four 1:1 centre-tapped primaries (k = 0.6) around one series secondary, which
 feeds a 100 Ω differential load. The pairs act as transconductors into the
@@ -17,7 +19,7 @@ voltage of the pairs from a 100 µA reference current. In the high range all
 four pairs run. In the low range pairs 2 and 4 are off and their primaries
 are shorted, and a drain trim closes on every pair. The low range's
 compression point then sits lower by the range step in the results tables,
-while the small-signal gain falls by 4 to 5 dB.
+while the small-signal gain falls by 3.8 to 5.3 dB.
 
 The HV cascodes' gates sit on a regulated rail, ``vcg``, made inside the IP
 from ``vdd`` by a ring oscillator, a cross-coupled charge pump on
@@ -150,7 +152,7 @@ rail bench runs the rail as a block, with stand-ins for its loads. In that
 run ``rail_ok`` rises 0.19 to 0.46 µs after ``en`` over the corners (0.48 µs
 with slow devices at 85 °C), vcg droops by 234 to 277 mV when four pairs
 turn on and by 114 to 120 mV at a range change (337 and 138 mV with slow
-devices at 85 °C), and the driver's supply current settles 0.84 to 1.31 µs after
+devices at 85 °C), and the driver's supply current settles 0.87 to 1.35 µs after
 ``en`` (``startup``, read on the current averaged over four pump periods).
 The rail and its pump draw 0.47 to 0.68 mA of supply current.
 
@@ -212,7 +214,7 @@ bond wires allow.
 Results
 -------
 
-The driver's rows are simulated on the merged extraction of the drawn core
+The driver's rows are simulated on Magic's extraction of the drawn core
 (``extracted core``), with the preamp, bias replica, op-amp and cascode rail
 from their schematics, the control decode from the routed netlist of kit standard cells
 that the OpenROAD flow writes, and every coil, decoupling, switch driver and
@@ -248,26 +250,29 @@ alone with stand-ins for their loads.
 Stability
 ---------
 
-The driver is unconditionally stable in both ranges at every corner. The
-``mu`` testbench drives the input and then the output, each with the other
-port terminated in 100 Ω differential, and prints the smallest
-Edwards-Sinsky factors mu and mu' from 0.1 to 20 GHz (rows
-``stability_high`` and ``stability_low``, at least 1). The smallest mu,
-1.013 over the corners, lies at 20 GHz, where the output network alone sets
-it. Inside 1 to 6 GHz mu stays above 1.1.
+In the run of the results tables mu stays at or above 1.013 in both ranges
+at the three corners from 0.1 to 20 GHz, so the driver is unconditionally
+stable there. The ``mu`` testbench drives the input and then the output,
+each with the other port terminated in 100 Ω differential, and prints the
+smallest Edwards-Sinsky factors mu and mu' (rows ``stability_high`` and
+``stability_low``, at least 1). It sweeps 0.1 to 20 GHz by decades and 1.5
+to 4 GHz in 10 MHz steps. The smallest mu lies at 20 GHz in both ranges,
+1.015 at ``tt``, 1.013 at ``slow_cold`` and 1.016 at ``fast_hot`` in the
+high range, where the output network alone sets it. At the five crossings
+below it stays between 1.013 and 1.017.
 
 The drawn cascode couples each drain to its own cascode node with 2.5 pF.
 A 1.5 pF capacitor from each drain to the antiphase cascode node, drawn in
-every pair, cancels 60% of it. Without it the high range's mu is 0.65 to
-0.68 near 2.4 GHz and S22 rises above 0 dB. mu crosses 1 between 0.75 and
-1.0 pF, so the drawn value (1.35 pF at the capacitor's low corner) keeps a
-margin of at least a third. At the four crossings mu stays between 1.013 and
-1.017.
+every pair, cancels 60% of it.
 
 The preamp's feedback loop is shown separately (``preamp_stability``) in
 differential and common mode, with the source's centre grounded and
-floating. A 20 Ω, 7 pF snubber at each gate junction damps the common-mode
-resonance of the preamp's load with the gates.
+floating. The loop is local to each common-source device, since the
+feedback resistor runs from its drain. In common mode with a floating
+source its loop gain rises towards 0 dB at the top of the sweep (-0.07 to
+-0.04 dB at 20 GHz at the three corners), so that margin is thin; see
+Crossings of the corners. A 20 Ω, 7 pF snubber at each gate junction damps
+the common-mode resonance of the preamp's load with the gates.
 
 Model
 -----
@@ -287,15 +292,14 @@ into scikit-rf (per-drain load and output-network efficiency). The
 compression point is read 1 dB below the peak gain of a full power sweep,
 the rule that the stepped-power testbench uses.
 
-Its figures per range and corner are in the last table of the results. At
-``tt`` the model's high-range compression is 20.14 dBm against 19.72 dBm on
-the extracted core, and the ``agree`` testbench, which steps the
-transistors' input power nine times from -12 to +4 dBm in the high range,
-holds the difference under 1 dB (``model_agreement``, 0.42 dB). The model
-is not held at the other corners: at ``slow_cold`` it places the high
-range's compression 0.83 dB above the transistors' and at ``fast_hot``
-0.22 dB above, and at every corner it shows 1.8 to 3.4 dB more gain
-expansion than the transistors in either range. Its stack figures are
+Its figures per range and corner are in the last table of the results. The
+``agree`` testbench, which steps the transistors' input power nine times
+from -12 to +4 dBm in the high range at ``tt``, reads 20.06 dBm against the
+model's 20.18 dBm (``model_agreement``, 0.12 dB). The model is not held at
+the other corners: at ``slow_cold`` it places the high range's compression
+0.55 dB above the transistors' and at ``fast_hot`` 0.26 dB below, and at
+every corner it shows 0.4 to 2.2 dB more gain expansion than the
+transistors in either range. Its stack figures are
 taken with the cascode gate at 1.3 V at every corner, not at the rail's
 own level there. Use it for
 trends and for the band, not for the compression point away from ``tt``.
@@ -329,14 +333,17 @@ Crossings of the corners
 ------------------------
 
 The short testbenches (ac, mu, loop, prestab, startup, rail and stack) were
-run once outside CI, on the design of the results tables, at four crossings
-that the specification's ranges allow. They are slow devices at 1.08 V and
-85 °C (``slow_hot``), fast devices at 1.08 V and 85 °C (``fast_hot_low``),
-slow devices with best-case passives at 1.08 V and −20 °C (``slow_bcs``),
-and fast devices with worst-case passives at 1.32 V and 85 °C
-(``fast_wcs``). The stepped-power testbench was not run at the crossings.
+run once outside CI, on the design of the results tables, at five crossings
+that the specification's ranges allow (one ``signoff sim`` with the
+crossings added as corners for that run only). They are slow devices at
+1.08 V and 85 °C (``slow_hot``), fast devices at 1.08 V and 85 °C
+(``fast_hot_low``), slow devices with best-case passives at 1.08 V and
+−20 °C (``slow_bcs``), fast devices with worst-case passives at 1.32 V and
+85 °C (``fast_wcs``), and slow devices with best-case passives at 1.08 V and
+85 °C (``slow_bcs_hot``). The stepped-power testbench was not run at the
+crossings.
 
-.. list-table:: Crossings, extracted core (rail rows: the rail's schematic alone), design of commit 9938c31 (one run outside CI)
+.. list-table:: Crossings, extracted core (rail rows: the rail's schematic alone), design of commit 839e76e (one run outside CI)
    :header-rows: 1
 
    * - Figure
@@ -344,88 +351,105 @@ and fast devices with worst-case passives at 1.32 V and 85 °C
      - ``fast_hot_low``
      - ``slow_bcs``
      - ``fast_wcs``
+     - ``slow_bcs_hot``
    * - Cascode-gate rail in the driver, reservoir held (V)
      - 1.410
      - 1.205
      - 1.238
      - 1.300
+     - 1.324
    * - Cascode-gate rail, rail testbench (V)
      - 1.425
      - 1.220
      - 1.258
      - 1.320
+     - 1.339
    * - rail_ok after en, rail testbench (µs)
      - 0.48
      - 0.25
      - 0.38
      - 0.22
+     - 0.40
    * - Rail supply current (mA)
      - 0.40
      - 0.49
      - 0.46
      - 0.69
+     - 0.40
    * - Rail regulator phase margin, low and high range (deg)
      - 80.1, 82.3
      - 79.4, 81.6
      - 75.3, 78.3
      - 81.0, 83.0
+     - 77.8, 80.3
    * - Gain, lowest and highest in band (dB)
-     - 14.78, 15.77
-     - 13.44, 15.67
-     - 14.60, 16.00
-     - 15.52, 16.78
+     - 15.14, 17.08
+     - 14.56, 15.35
+     - 14.78, 15.82
+     - 16.39, 17.81
+     - 14.19, 15.12
    * - Input return loss, high and low range (dB)
-     - −10.41, −11.31
-     - −13.13, −12.11
-     - −10.82, −11.19
-     - −11.42, −11.90
+     - −17.54, −17.69
+     - −28.88, −28.51
+     - −18.28, −18.17
+     - −18.31, −18.45
+     - −31.43, −31.88
    * - Low-range gain at 2.45 GHz (dB)
-     - 9.79
-     - 10.09
-     - 11.16
-     - 11.50
+     - 11.70
+     - 10.18
+     - 11.42
+     - 13.14
+     - 9.52
    * - Smallest mu, high and low range
      - 1.013, 1.014
-     - 1.017, 1.017
-     - 1.017, 1.017
+     - 1.016, 1.017
+     - 1.016, 1.017
      - 1.013, 1.014
+     - 1.016, 1.017
    * - Bias loop phase margin, high and low range (deg)
-     - 76.4, 75.7
-     - 66.8, 66.1
-     - 67.4, 66.7
-     - 78.9, 78.4
+     - 76.6, 75.9
+     - 67.0, 66.2
+     - 67.6, 66.8
+     - 79.1, 78.5
+     - 67.2, 66.4
    * - Preamp loop margin, worst case (deg)
      - 180
      - 180
-     - 92.0
+     - not read
+     - 180
      - 180
    * - Settling after enable (µs)
+     - 1.41
+     - 0.95
      - 1.33
-     - 0.92
-     - 1.32
-     - 0.89
+     - 1.00
+     - 1.29
    * - Quiescent current, high and low range (mA)
-     - 42.9, 30.5
+     - 43.0, 30.5
      - 44.6, 31.9
      - 42.2, 30.1
      - 46.2, 33.3
+     - 42.2, 29.9
    * - Stack current at a 0.3 V drain and a 1.1 V gate, cascode gate at 1.3 V (mA)
      - 218.9
      - 292.2
      - 263.5
      - 292.2
+     - 218.9
 
-Every row that these testbenches print holds at the crossings, except the
-low range's quiescent current at ``fast_wcs``, 33.3 mA against the 32 mA
-that the specification holds at typical only. The gain spans 13.34 to
-17.10 dB over the corners and the crossings, a spread of 3.76 dB.
-
-A fifth case, slow devices with best-case passives at 1.08 V and 85 °C, was
-run in the same way. There the high range's gain falls to 12.70 dB at
-2.4 GHz (15.08 dB at its highest), under the 13 dB row, and the spread over
-all cases is 4.40 dB. The design before the rail read 12.65 dB there, so
-the rail did not cause it. It stands on the pending list. The rail sits at
-1.339 V in this case.
+The gain spans 14.19 to 18.05 dB over the corners and the crossings, a
+spread of 3.86 dB, and the input match is −17.5 dB or better in both
+ranges. Every row that these testbenches print holds at the crossings,
+with two exceptions. The low range's quiescent current at ``fast_wcs`` is
+33.3 mA, against the 32 mA that the specification holds at typical only.
+At ``slow_bcs`` the preamp's common-mode loop gain with a floating source
+rises through 0 dB at 6.3 GHz with −129° of phase and stays above it, at
+most +0.23 dB, to the end of the 20 GHz sweep, so the testbench finds no
+crossing to read a margin at and fails. Its other three loops read 180°
+there. A transient at that crossing, with a floating source and a
+common-mode current kick into both gates, decays (0.33 mV peak to peak 2 to
+3 ns after the kick, 0.07 mV at 5 to 6 ns), with no line above 1 GHz
+standing out in its spectrum. The case stands on the pending list.
 
 Mismatch run
 ------------
@@ -458,17 +482,17 @@ The core (pairs with their neutralisation capacitors, cross-connected drain
 capacitors, range switches and drain trims) is drawn by one Magic script,
 ``layout/core.tcl``, from the sizes in the leaf netlists. It measures
 1317.8 × 1317.8 µm (1.74 mm²), is clean in the kit's DRC deck and matches its
-schematic in LVS (143 devices as Netgen counts them, 39 ports). Magic's
-extraction of 12,836 devices is merged back into the schematic's 104
-instances with every
-extracted capacitance kept, and the driver is
-simulated from that netlist. The core's own configuration holds the lowest
+schematic in LVS (143 devices as Netgen counts them, 39 ports). The driver
+is simulated from Magic's extraction, each device with its extracted
+geometry and the post-layout model setting (``pre_layout=0``), with equal
+parallel fingers grouped into one kit instance with m (12,836 devices into
+184 instances) and every extracted capacitance kept. The core's own configuration holds the lowest
 drain current of the eight drains at the knee (``core_knee_current``) on the
 extracted core.
 
-The area is that of the core alone. Every coil (gate network, preamp load,
-primaries and secondary, cascode-node coils, source ring) is a lumped model
-with Q = 10 at 2.4 GHz outside the drawn core, and the preamp, bias, op-amp,
+The area is that of the core alone. Every coil (gate network, the preamp's
+load and gate coils, primaries and secondary, cascode-node coils, source
+ring) is a lumped model with Q = 10 at 2.4 GHz outside the drawn core, and the preamp, bias, op-amp,
 switch drivers and decoupling are not drawn. The control decode is placed and
 routed by the OpenROAD flow on its own, outside the core's area, and the
 flow's LVS is not run.
@@ -497,21 +521,27 @@ Known limits
 These rows and parts are not met or not finished in the run of the results
 tables, and stand on the project's pending list, except the last two items.
 
-* ``lv_stress`` at ``fast_hot``. On the top input steps, 2 to 4 dB past the
-  high range's 1 dB point, the common-source devices' gate-drain voltage
-  exceeds the kit's 1.6 V (2.00 V), because the gate swings negative while
-  the cascode node rises with its cascode off. The neutralisation cancels
-  60% of the drawn drain-to-node coupling. Avoid driving the high range deep
-  into compression at high supply and temperature.
+* ``lv_stress`` at ``tt`` and ``fast_hot``. On the top input steps, near
+  +10 dBm available, the common-source devices' gate-drain voltage exceeds
+  the kit's 1.6 V, because the gate swings below ``vss`` while the cascode
+  node rises with its cascode off. The neutralisation cancels 60% of the
+  drawn drain-to-node coupling. The thin-oxide devices exceed 1.6 V at
+  ``tt`` and ``fast_hot`` near the largest input, in the low range too:
+  1.99 V at ``tt`` and 2.31 V at ``fast_hot`` on pairs 1 and 3 in the low
+  range, and 1.65 and 1.85 V on pairs 2 and 4 in the high range, read
+  from the same run's stepped-power waveforms (1.47 V at ``slow_cold``).
 * The cascode rail's leaves are simulated from their schematics and are not
   drawn.
+* At slow devices with best-case passives, 1.08 V and −20 °C, the preamp's
+  common-mode loop margin with a floating source cannot be read within
+  20 GHz (see Crossings of the corners).
 * ``pae_typical`` and ``oip3``, stretch rows, which gate nothing.
 * The model is held to the transistors at ``tt`` only (``model_agreement``);
-  away from ``tt`` its compression point lay up to 0.83 dB high in this run
-  (see Model).
-* The preamp compresses by 0.8 to 1.4 dB at the high range's 1 dB point
-  (``pstep``), over the design's 0.5 dB aim, so part of the driver's
-  compression there is the preamp's.
+  away from ``tt`` its compression point lay 0.55 dB high at ``slow_cold``
+  and 0.26 dB low at ``fast_hot`` in this run (see Model).
+* The preamp compresses by 0.59 dB at the high range's 1 dB point at
+  ``slow_cold`` (``pstep``), over the design's 0.5 dB aim (0.45 dB at
+  ``tt``, 0.29 dB at ``fast_hot``).
 
 The coils are lumped models, not drawn inductors, so their layout and its
 coupling to the core are not covered by any figure here.

@@ -1497,3 +1497,142 @@ before the rail, and the rail and startup benches (6 to 9 and 12 to 16
 minutes per corner) run beside it. A second clean-clone run, with less else
 on the machine, took 31 minutes, with pstep at 15 to 16 minutes per corner.
 No change was made to shorten it.
+
+The core as Magic extracts it
+-----------------------------
+
+``layout/extract`` used to rewrite every extracted device as its schematic
+instance (the common-source device as w=1800u ng=180, the cascode as
+w=50u ng=5 m=240). That dropped two things that Magic writes. It dropped
+``pre_layout=0``, so the kit's model added its own pre-layout estimate of
+overlap and fringe on top of the extracted wiring, which already holds
+them. It also lumped each device's fingers, and the model divides the outer
+gate fringe by ng, so a lumped device carried the fringe of one finger.
+
+The step now groups equal parallel fingers of each MOS device (same
+terminals, w, l, ad, as, pd and ps) into one kit instance with m, each
+keeping its extracted geometry and ``pre_layout=0``, and writes capacitors
+and resistors as Magic draws them: 184 instances from 12,836 devices. An ac
+run of the whole driver at tt on Magic's flat netlist (about 50 minutes,
+most of it the operating point) and on the grouped one agreed within
+0.0001 dB in gain and 0.00003 dB in S11.
+
+On this view, with the design of commit d9d94c1, the high range's match
+failed at every corner: -7.25 dB at tt, -7.59 dB at slow_cold, -7.21 dB at
+fast_hot and -4.42 dB at slow_cold's devices and passives at 85 C (ac dev
+runs). Its best point lay at 2.38 to 2.40 GHz and |S11| rose through the
+band. The gain rose to 16.62 to 17.66 dB at tt. The mu bench, which now
+adds a 10 MHz sweep from 1.5 to 4 GHz to its decade sweep, read mu 0.972 at
+2.45 GHz at tt and 0.837 at 2.49 GHz at fast_hot, and pstep read 1.96 V on
+the common-source devices at tt (lv_stress).
+
+The input match on the extracted core
+-------------------------------------
+
+The feedback ran from the cascode drains, so the input conductance was
+(1 + A)/RF, with A the preamp's tuned voltage gain. The input devices'
+capacitance was cancelled only where the load tank is capacitive, above
+its resonance, so the match held on the tank's upper skirt, about 150 MHz
+wide. With a 1.8 nH load and an ideal 100 ohm feedback resistor the input's
+real part ran from 33 to 75 ohm across the band at tt. rsil adds its own
+spread: +3100 ppm/K and a 14% process corner put RF at 0.73 to 1.35 of its
+typical value over the corners and crossings. With a temperature-free
+115 ohm resistor in its place the worst match over nine corners and
+crossings lay between -6.56 and -7.90 dB, against -4.42 to -12.07 dB with
+rsil, so rsil's spread made most of the corner spread (ac dev runs).
+
+Attempts, each in ac dev runs at the three corners and six crossings
+(slow, wcs, 1.08 V, 85 C; slow, wcs, 1.32 V, -20 C; fast, bcs, 1.32 V,
+-20 C; fast, bcs, 1.08 V, 85 C; typical at 1.08 V, 85 C and 1.32 V, -20 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst match, both ranges (dB)
+     - Gain over the band, lowest and highest (dB)
+   * - none
+     - -4.42
+     - 14.72, 18.88
+   * - 48 settings of load (1.6 to 1.9 nH), gate coils (1.85 to 2.15 nH) and feedback (26 to 32 um), best
+     - -8.99
+     - 12.11, 18.47
+   * - two pattern searches over feedback, its capacitor, coupling and input capacitors, pair width and cascode units, best (also at slow devices, bcs, 1.08 V, 85 C)
+     - -8.25
+     - 13.41, 18.98
+   * - 600 ohm across the load
+     - -4.97
+     - 13.77, 17.96
+   * - a 5 nH coil from each gate to the bias node, feedback still from the cascode drains
+     - -6.00
+     - 13.86, 17.82
+
+No setting held the match and the gain together. Coils of 3 to 6 nH at the
+gates with loads of 1.8 to 2.4 nH gave -7.42 dB at best at tt, slow devices
+at 85 C and fast devices at -20 C, worse than without them, because the feedback's phase already over-cancelled
+the gate capacitance in the band.
+
+Fix: the feedback resistor runs from each common-source drain instead. That
+node follows the gate at -gm1/gm5 whatever the load, so the feedback
+conductance is (1 + gm1/gm5)/RF, flat over the band and the same in both
+ranges, and a 7 nH coil across the two gates resonates their capacitance.
+The match is then set by the feedback alone: with 87 ohm of rsil it is
+-17.4 dB or better in both ranges at the three corners and seven crossings.
+The coil is a plain differential coil. With a centre tap on the bias node
+the operating point of the low range failed to converge at slow_cold.
+
+Without the feedback's loading the load tank's gain rose by about 2 dB and
+its peak fell to 2.38 GHz (19.91 dB at slow devices, wcs, 1.32 V, -20 C). The
+load is now 1.7 nH with 300 ohm of rsil across it. The resistor's
+temperature coefficient raises the gain when hot and lowers it when cold,
+against the devices' gm: the gain spans 14.19 to 18.38 dB over the ten
+cases (ac dev runs), the lowest at slow devices with best-case passives at
+1.08 V and 85 C, which read 12.70 dB on the earlier view.
+
+The preamp's feedback loop is now local to each common-source device. In
+common mode with a floating source its Tian loop gain rises towards 0 dB
+at the top of the sweep, -0.04 to -0.07 dB at 20 GHz at the three corners,
+with the phase near -165 degrees. A sweep to 100 GHz at tt crossed 0 dB
+only at 95 GHz. The row reads 180 degrees, but the margin there is thin,
+and it lies where the devices have little gain.
+
+With this preamp the operating point of the ac bench failed to converge at
+some corners and after the range change (1 pS rshunt), and ngspice's
+transient operating point then did not finish in 30 minutes. Nodesets on
+the rail and the bias only moved the failure. With rshunt at 10 pS the
+three decks that had failed converged, as did 90 perturbed decks at the
+corners and crossings, and the figures moved by under 0.0001 dB.
+
+lv_stress stays pending. In the clean-clone CI run on commit 839e76e the
+common-source devices of pairs 1 and 3 reach 1.985 V at tt and 2.311 V at
+fast_hot in the low range, and pairs 2 and 4 reach 1.65 and 1.85 V in the
+high range (read from that run's stepped-power waveforms). Without its feedback's loading the preamp drives the gates
+harder at +10 dBm available, which deepens the gate's trough. The row was
+not mended.
+
+The same run read the preamp's own compression at the high range's 1 dB
+point as 0.45 dB (tt), 0.59 dB (slow_cold) and 0.29 dB (fast_hot), where
+it had been 1.23, 0.82 and 1.43 dB with the feedback from the cascode
+drains. The load no longer carries the feedback's loading, so its swing
+for a given current is larger. The whole CI run took 38 minutes.
+
+Crossings on the extracted core
+-------------------------------
+
+The short benches were run once at five crossings on the design of commit
+839e76e (the datasheet's crossing table). The gain spans 14.19 to 18.05 dB
+over the corners and crossings and the match is -17.5 dB or better. At
+slow devices with best-case passives, 1.08 V and -20 C, prestab failed: the
+preamp's common-mode loop gain with a floating source rises through 0 dB at
+6.3 GHz with -129 degrees of phase and stays at up to +0.23 dB to the end
+of the 20 GHz sweep, so no crossing is left to read a margin at. With
+0.1 nH bond wires in place of 1 nH the same loop reads -5.7 dB, so it
+closes through the common-mode current in the vss bond wire. A 20 ohm gate
+stopper, a centre-tapped gate coil damped to vss through 20 ohm and 10 pF,
+a common-mode RC of 1 or 2 pF and 20 to 60 ohm at the gates, 100 ohm of
+feedback, 20 ohm in each cascode gate, 1 pF at each common-source drain and
+a smaller or larger feedback capacitor left the peak between -0.01 and
++2.2 dB (prestab dev runs at that crossing). A transient there with a
+floating source and a common-mode current kick into both gates decays
+(0.33 mV peak to peak 2 to 3 ns after the kick, 0.07 mV at 5 to 6 ns). The
+case is on the pending list and was not mended.

@@ -69,6 +69,9 @@ def shown(path):
         return path.resolve()
 
 
+DATASHEET_OUTPUTS = {"doc/band.png", "doc/gain_pae.png", "doc/datasheet_results.rst"}
+
+
 def run_name(results):
     """The commit that a results folder was made from, and whether its tree had changes."""
     def git(*arguments):
@@ -76,9 +79,12 @@ def run_name(results):
                               capture_output=True, text=True, check=True).stdout.strip()
     try:
         commit = git("rev-parse", "--short", "HEAD")
-        changed = git("status", "--porcelain", "--untracked-files=no")
+        status = git("status", "--porcelain", "--untracked-files=no")
     except (OSError, subprocess.CalledProcessError):
         return None
+
+    # Skip what make datasheet itself rewrites ahead of this script
+    changed = [line for line in status.splitlines() if line[3:] not in DATASHEET_OUTPUTS]
     return f"the sign-off run on commit {commit}" + (" with uncommitted changes" if changed else "")
 
 

@@ -2,18 +2,18 @@
 
 sisterpairdriver is a 2.4 GHz transmit driver for the Wi-Fi radio of an
 access-point chip, in IHP SG13G2. It is a distributed active transformer
-power amplifier: a cascoded resistive-feedback preamp drives four cascoded
+power amplifier: a cascoded preamp, matched by resistive feedback around its
+common-source devices with a coil across their gates, drives four cascoded
 push-pull pairs through a cross-connected gate network, and the pairs drive
 four 1:1 primaries around one series secondary into a 100 Ω differential
 load. Each pair's drains are neutralised against the drawn coupling to
-their cascode nodes, so the driver is unconditionally stable in both
-ranges. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
+their cascode nodes. A replica class-AB bias, held by a two-stage Miller op-amp, sets the gate
 voltage from a bench reference current. A regulated cascode-gate rail, vcg,
 from an on-chip charge pump, sets the HV cascodes' gates near 1.3 V
 whatever the supply, tracking the HV threshold. The high range uses all four pairs.
 The low range turns pairs 2 and 4 off, shorts their primaries and closes a
-drain trim on every pair, which moves compression down by 5.8 to 6.0 dB
-while the small-signal gain falls by 4 to 5 dB.
+drain trim on every pair, which moves compression down by 5.5 to 6.2 dB
+while the small-signal gain falls by 3.8 to 5.3 dB.
 
 ```
  rfin_p/n ──► preamp ──► gate_net ──► g1a g1b … g4a g4b
@@ -42,24 +42,19 @@ while the small-signal gain falls by 4 to 5 dB.
 ## Results
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
-commit 9938c31 with an empty HOME, which ended with exit 0 after 42
-minutes on this machine. A second clean-clone `.ci/run`, on 8702330, ended
-with exit 0 after 31 minutes with every row's value equal to these. Later
-commits change documents and the pending list, except 29a4440, which moves
-the benches' rail window and the core benches' rail level into one file,
-lets the spur measurement resample on the harmonics' window and sets the
-startup bench's tolerance once. A third clean-clone `.ci/run`, on 29a4440,
-ended with exit 0 after 29 minutes with every row's value equal to these. The driver's rows are simulated on the merged extraction of
-the drawn core (`extracted core`), with the preamp, bias replica, op-amp and
-cascode rail from their schematics, the control decode from the routed
-netlist of kit cells that the OpenROAD flow writes, and every coil,
-decoupling, switch driver and output network from the SPICE above them.
-The rail's own rows (`rail_*`) come from the rail bench, which simulates
-the rail's leaves alone from their schematics with stand-ins for their
-loads. `hd2` is the model's figure from the pair imbalance that the
-mismatch bench measured on the extracted core (with each gate's drive
-through the gate network), the worst of 20 fixed seeds at each corner.
-`oip3` is the model's, `model_agreement` compares the model with the
+commit 839e76e with an empty HOME, which ended with exit 0 after 38
+minutes on this machine. The driver's rows are simulated on Magic's
+extraction of the drawn core (`extracted core`), each device with its
+extracted geometry and the post-layout model setting, with the preamp,
+bias replica, op-amp and cascode rail from their schematics, the control
+decode from the routed netlist of kit cells that the OpenROAD flow writes,
+and every coil, decoupling, switch driver and output network from the
+SPICE above them. The rail's own rows (`rail_*`) come from the rail bench,
+which simulates the rail's leaves alone from their schematics with
+stand-ins for their loads. `hd2` is the model's figure from the pair
+imbalance that the mismatch bench measured on the extracted core (with each
+gate's drive through the gate network), the worst of 20 fixed seeds at each
+corner. `oip3` is the model's, `model_agreement` compares the model with the
 transistors at tt, the logic rows come from Icarus, and the flow rows from
 the routed decode. `s11_high_slow_hot` and `rail_window_slow_hot` are
 slow_cold's devices, supply and passives at 85 °C. The verdict of
@@ -74,40 +69,40 @@ project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain_min | ≥ 13 | 15.06 | 16.57 | 13.34 | dB | extracted core |
-| gain_max | ≤ 19 | 16.49 | 17.1 | 16.06 | dB | extracted core |
-| op1db_high | ≥ 14 | 19.72 | 18.36 | 20.71 | dBm | extracted core |
-| op1db_low | ≥ 8 | 13.71 | 12.38 | 14.88 | dBm | extracted core |
-| range_step | ≥ 4.5 and ≤ 7.5 | 6.004 | 5.983 | 5.834 | dB | extracted core |
-| pae | ≥ 15 | 20.29 | 18.76 | 21.51 | % | extracted core |
-| hd2 | ≤ -35 | -50.24 | -51.45 | -49.39 | dBc | model, from extracted core imbalance |
-| s11_high | ≤ -10 | -13.62 | -15 | -11.75 | dB | extracted core |
-| s11_low | ≤ -10 | -12.61 | -15.03 | -11.26 | dB | extracted core |
+| gain_min | ≥ 13 | 15.74 | 15.95 | 14.65 | dB | extracted core |
+| gain_max | ≤ 19 | 16.91 | 18.05 | 15.73 | dB | extracted core |
+| op1db_high | ≥ 14 | 20.05 | 18.75 | 21.16 | dBm | extracted core |
+| op1db_low | ≥ 8 | 14.36 | 12.56 | 15.67 | dBm | extracted core |
+| range_step | ≥ 4.5 and ≤ 7.5 | 5.685 | 6.191 | 5.489 | dB | extracted core |
+| pae | ≥ 15 | 23.73 | 22.52 | 24.48 | % | extracted core |
+| hd2 | ≤ -35 | -50.23 | -50.97 | -49.8 | dBc | model, from extracted core imbalance |
+| s11_high | ≤ -10 | -32.48 | -35.95 | -29.12 | dB | extracted core |
+| s11_low | ≤ -10 | -32.1 | -35.95 | -28.49 | dB | extracted core |
 | iq_high | ≤ 50 | 43.93 | – | – | mA | extracted core |
 | iq_low | ≤ 32 | 31.24 | – | – | mA | extracted core |
-| function_typ | ≥ 13 and ≤ 19 | 16.25 | – | – | dB | extracted core |
-| function | ≥ 13 and ≤ 19 | 16.25 | 17.06 | 15.21 | dB | extracted core |
-| bias_pm_high | ≥ 45 | 70.92 | 74.6 | 66.76 | deg | extracted core |
-| bias_pm_low | ≥ 45 | 70.23 | 73.86 | 66.11 | deg | extracted core |
-| startup | ≤ 2 | 0.993 | 1.31 | 0.844 | us | extracted core |
-| model_agreement | ≤ 1 | 0.4169 | – | – | dB | model against extracted core |
+| function_typ | ≥ 13 and ≤ 19 | 16.79 | – | – | dB | extracted core |
+| function | ≥ 13 and ≤ 19 | 16.79 | 17.37 | 15.7 | dB | extracted core |
+| bias_pm_high | ≥ 45 | 71.12 | 74.77 | 66.96 | deg | extracted core |
+| bias_pm_low | ≥ 45 | 70.37 | 73.98 | 66.26 | deg | extracted core |
+| startup | ≤ 2 | 1.02 | 1.349 | 0.873 | us | extracted core |
+| model_agreement | ≤ 1 | 0.1197 | – | – | dB | model against extracted core |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL (Icarus) |
 | flow_setup_slack | ≥ 0 | 13.92 | – | – | ns | routed logic (OpenROAD) |
 | flow_hold_slack | ≥ 0 | 1.152 | – | – | ns | routed logic (OpenROAD) |
 | flow_violations | ≤ 0 | 0 | – | – |  | routed logic (OpenROAD) |
-| oip3 (stretch) | ≥ 24 | 22.45 (miss) | 21.5 (miss) | 23.26 (miss) | dBm | model |
-| pae_typical (stretch) | ≥ 30 | 20.29 (miss) | – | – | % | extracted core |
+| oip3 (stretch) | ≥ 24 | 22.48 (miss) | 21.63 (miss) | 23.24 (miss) | dBm | model |
+| pae_typical (stretch) | ≥ 30 | 23.73 (miss) | – | – | % | extracted core |
 | preamp_stability | ≥ 45 | 180 | 180 | 180 | deg | extracted core |
-| overdrive_high | ≥ 2 | 7.338 | 8.548 | 6.419 | dB | extracted core |
-| overdrive_low | ≥ 2 | 8.681 | 9.674 | 7.929 | dB | extracted core |
-| lv_stress | ≤ 1.6 | 1.527 | 1.341 | 2 (miss) | V | extracted core |
-| hv_stress | ≤ 3.0 | 2.164 | 1.923 | 2.395 | V | extracted core |
-| gain_dip_high | ≤ 1 | 0.4939 | 0.5224 | 0.3894 | dB | extracted core |
-| gain_dip_low | ≤ 1 | 0.0605 | 0.0995 | 0 | dB | extracted core |
-| stability_high | ≥ 1 | 1.015 | 1.013 | 1.017 |  | extracted core |
+| overdrive_high | ≥ 2 | 9.396 | 10.41 | 8.069 | dB | extracted core |
+| overdrive_low | ≥ 2 | 10.31 | 11.78 | 9.229 | dB | extracted core |
+| lv_stress | ≤ 1.6 | 1.985 (miss) | 1.471 | 2.311 (miss) | V | extracted core |
+| hv_stress | ≤ 3.0 | 2.293 | 2.036 | 2.538 | V | extracted core |
+| gain_dip_high | ≤ 1 | 0.1626 | 0.0418 | 0.2254 | dB | extracted core |
+| gain_dip_low | ≤ 1 | 0.0086 | 0 | 0 | dB | extracted core |
+| stability_high | ≥ 1 | 1.015 | 1.013 | 1.016 |  | extracted core |
 | stability_low | ≥ 1 | 1.015 | 1.014 | 1.017 |  | extracted core |
-| s11_high_slow_hot | ≤ -10 | – | -10.41 | – | dB | extracted core |
+| s11_high_slow_hot | ≤ -10 | – | -17.54 | – | dB | extracted core |
 | rail_window | ≥ 1.2 and ≤ 1.45 | 1.327 | 1.363 | 1.254 | V | schematic, the rail's leaves alone |
 | rail_peak | ≤ 1.5 | 1.327 | 1.363 | 1.254 | V | schematic, the rail's leaves alone |
 | rail_peak_ramp | ≤ 1.5 | 1.327 | 1.363 | 1.254 | V | schematic, the rail's leaves alone |
@@ -116,7 +111,7 @@ project's own.
 | rail_current | ≤ 0.8 | 0.5749 | 0.467 | 0.6839 | mA | schematic, the rail's leaves alone |
 | rail_pm_low | ≥ 45 | 77.07 | 77.96 | 79.07 | deg | schematic, the rail's leaves alone |
 | rail_pm_high | ≥ 45 | 79.68 | 80.59 | 81.27 | deg | schematic, the rail's leaves alone |
-| spur | ≤ -60 | -73.05 | -67.65 | -76.37 | dBc | extracted core |
+| spur | ≤ -60 | -70.54 | -65.8 | -74.27 | dBc | extracted core |
 | rail_window_slow_hot | ≥ 1.2 and ≤ 1.45 | – | 1.425 | – | V | schematic, the rail's leaves alone |
 
 Rows marked (miss), the two stretch rows among them, are in `signoff/pending`
@@ -124,7 +119,7 @@ with their reasons. The stretch rows gate nothing.
 
 The core's own configuration, `signoff/core.toml`, ended with `SIGNOFF PASS`
 in the same run (DRC, LVS, extraction, its row and its planted layout fault,
-an open cascode node). Its row is from the merged extraction of the drawn
+an open cascode node). Its row is from Magic's extraction of the drawn
 core (`layout` below); the core's area is 1.7367 mm².
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
@@ -136,34 +131,33 @@ core at each corner (the transistors' figures are in the table above):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| small-signal gain, high / low range (dB) | 17.46 / 10.22 | 17.67 / 12.56 | 17.63 / 10.94 |
-| output 1 dB compression, high / low range (dBm) | 20.14 / 14.11 | 19.19 / 13.26 | 20.93 / 14.98 |
-| PAE at compression, high / low range (%) | 29.86 / 13.87 | 28.73 / 16.17 | 30.49 / 15.38 |
-| gain expansion, high / low range (dB) | 5.34 / 5.71 | 4.89 / 4.55 | 5.43 / 5.49 |
-| output IP3, high / low range (dBm) | 22.45 / 16.41 | 21.50 / 15.56 | 23.26 / 17.32 |
-| per-drain load, high / low range (Ω) | 21.63 / 30.64 | 21.77 / 30.43 | 21.38 / 30.35 |
-| output network efficiency, high / low range | 0.55 / 0.35 | 0.56 / 0.35 | 0.54 / 0.35 |
+| small-signal gain, high / low range (dB) | 17.99 / 11.12 | 17.92 / 14.09 | 18.13 / 10.87 |
+| output 1 dB compression, high / low range (dBm) | 20.18 / 14.14 | 19.30 / 13.35 | 20.90 / 14.92 |
+| PAE at compression, high / low range (%) | 30.90 / 14.61 | 31.69 / 18.77 | 29.82 / 14.59 |
+| gain expansion, high / low range (dB) | 5.22 / 5.51 | 4.65 / 4.00 | 5.44 / 5.66 |
+| output IP3, high / low range (dBm) | 22.48 / 16.43 | 21.63 / 15.72 | 23.24 / 17.25 |
+| per-drain load, high / low range (Ω) | 22.36 / 32.20 | 22.72 / 32.40 | 21.88 / 31.46 |
+| output network efficiency, high / low range | 0.57 / 0.37 | 0.58 / 0.37 | 0.55 / 0.36 |
 
-The model holds the transistors' compression within 0.42 dB at tt
-(`model_agreement`; 20.14 against 19.72 dBm). It places the high range's
-compression 0.83 dB above the transistors' at slow_cold (19.19 against
-18.36 dBm) and 0.22 dB above at fast_hot, and at every corner its gain
-expansion and PAE are larger than the transistors'. The datasheet
-(`doc/datasheet.rst`) carries the same run's tables, its other figures and
-the plots of gain and PAE against output power and of the band, drawn by
-`scripts/plot_datasheet.py` from this run.
+The model holds the transistors' compression within 0.12 dB at tt
+(`model_agreement`; 20.18 against 20.06 dBm in the agree bench's nine
+steps). It places the high range's compression 0.55 dB above the
+transistors' at slow_cold (19.30 against 18.75 dBm) and 0.26 dB below at
+fast_hot, and at every corner its gain expansion and PAE are larger than
+the transistors'. The datasheet (`doc/datasheet.rst`) carries the same
+run's tables, its other figures and the plots of gain and PAE against
+output power and of the band, drawn by `scripts/plot_datasheet.py` from
+this run.
 
-In that run each bench took, per corner, 4 to 14 s (ac, loop, mu), 16 to
-37 s (prestab), 36 to 45 s (model), 97 to 104 s (spur), 146 to 153 s
-(func), 363 to 543 s (rail), 712 to 970 s (startup), 1.7 to 3.8 s per seed
-(hd2) and 1146 to 1223 s (pstep, both ranges, with the pump running); agree
-took 337 s at tt, the flow 59 s inside the driver's configuration and 65 s
-in `make flow`, the logic 0.2 s. The driver's configuration took 1851 s and
-the core's 599 s beside it. pstep sets the run's length: the pump's edges
-hold its time step, so it takes 19 to 20 minutes a corner where it took 11
-to 13 before the rail, and the whole run is past its 30-minute aim. In the
-second run, with less else on the machine, pstep took 15 to 16 minutes a
-corner, the driver's configuration 1470 s and the whole run 31 minutes.
+In that run each bench took, per corner, 7 to 13 s (ac, loop), 20 to
+26 s (mu), 39 to 46 s (prestab), 48 to 52 s (model), 119 to 135 s (spur),
+176 to 191 s (func), 338 to 522 s (rail), 897 to 1149 s (startup), 2.8 to
+5.5 s per seed (hd2) and 1411 to 1480 s (pstep, both ranges, with the pump
+running); agree took 444 s at tt, the flow 54 s inside the driver's
+configuration and 84 s in `make flow`, the logic 0.1 s. The driver's
+configuration took 1989 s and the core's 657 s beside it. pstep sets the
+run's length: the pump's edges hold its time step, and the whole run is
+past its 30-minute aim.
 
 ## The drawn core
 
@@ -176,13 +170,14 @@ netlists. It measures 1317.8 × 1317.8 µm (1.74 mm²), is clean in the kit's
 DRC deck and matches its schematic in LVS. Its own configuration,
 `signoff/core.toml`, holds one row on the extracted core (the lowest drain
 current of the eight drains at the knee) and catches a planted layout fault.
-The driver's configuration simulates the core from this extraction, merged
-back to the schematic's 104 instances with every capacitance kept. The drawn
-cascode couples each drain to its own cascode node with 2.5 pF, mostly
-through the kit device's strips. A 1.5 pF capacitor from each drain to the
-antiphase cascode node, drawn inside each pair, cancels 60% of it, which
-keeps the whole driver unconditionally stable. `signoff/pending` says what
-is left.
+The driver is simulated from Magic's extraction, each device with its
+extracted geometry and the post-layout model setting (`pre_layout=0`);
+`layout/extract` groups equal parallel fingers into one kit instance with m
+(12,836 devices into 184 instances) and keeps every extracted capacitance.
+The drawn cascode couples each drain to its own cascode node with 2.5 pF,
+mostly through the kit device's strips. A 1.5 pF capacitor from each drain
+to the antiphase cascode node, drawn inside each pair, cancels 60% of it.
+`signoff/pending` says what is left.
 
 ## Set-up and use
 
@@ -265,8 +260,8 @@ of range step at slow_cold.
 | rail | deck | the cascode rail as a block with stand-ins for its loads: settled vcg, its ripple, the pump's highest node, rail_ok's time from en and its falls, vcg's droop at enable (two and four pairs) and at the range change, vcg's peak during enable and during a supply ramp with en high, the rail's supply current, the regulator's phase margin in both ranges |
 | spur | deck and `python -m sisterpairdriver.spur` | the output's sideband at the pump frequency's offset from the carrier at +2 dBm available, high range, and vcg's ripple, over the last 40 ns (six pump periods) |
 | loop | deck | bias loop phase margin in both ranges |
-| mu | deck | the whole driver as a two-port (100 Ω differential at both ports, 0.1 to 20 GHz): smallest Edwards-Sinsky mu and mu' of each range and their frequencies, largest S22 |
-| prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback, differential and common mode, source centre grounded and floating |
+| mu | deck | the whole driver as a two-port (100 Ω differential at both ports, 0.1 to 20 GHz, with a 10 MHz step from 1.5 to 4 GHz): smallest Edwards-Sinsky mu and mu' of each range and their frequencies, largest S22 |
+| prestab | command, `python -m sisterpairdriver.prestab` | loop gain margin of the preamp's feedback around its common-source devices, differential and common mode, source centre grounded and floating |
 | func | deck | gain of the whole driver enabled through its pins |
 | hd2 | command, `python -m sisterpairdriver.hd2` | pair imbalance of the extracted core from the mismatch bench at 20 fixed seeds, with each gate's drive through the gate network read on a second core; second harmonic from the model |
 | model | command, `python -m sisterpairdriver.modelbench` | the model's gain, compression, PAE, expansion, OIP3, per-drain load and network efficiency per range, from three block runs at the same corner (whole driver small-signal, core stack, output network); full power sweeps and band gain as CSV and a plot |
@@ -285,7 +280,7 @@ of range step at slow_cold.
 | `rtl/` | the range and enable decode in SystemVerilog and its two Icarus benches |
 | `flow/ctrl/` | the decode's settings, constraints and report scripts for the kit's stock OpenROAD flow, whose routed netlist (`build/flow/ctrl.spice`) the analog benches simulate |
 | `benches/` | ngspice decks, the shared bench rig, the rail's starting state for the driver benches (`rail_start.sp`, `rail_hold.sp`), and the rail's window and the core benches' rail level (`rail_level.sp`) |
-| `layout/` | the core's Magic script, the merge of its extraction, its picture and make rules |
+| `layout/` | the core's Magic script, the grouping of its extraction's fingers, its picture and make rules |
 | `sisterpairdriver/` | the stepped-power measurement, the model of the distributed active transformer (`model.py`, its block runs in `blocks.py`) and the command benches |
 | `tests/` | tests of the measurement and the model, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
