@@ -43,7 +43,10 @@ while the small-signal gain falls by 3.8 to 5.3 dB.
 
 Every figure below is from the whole `.ci/run` made on a clean clone of
 commit 839e76e with an empty HOME, which ended with exit 0 after 38
-minutes on this machine. The driver's rows are simulated on Magic's
+minutes on this machine. A second clean-clone `.ci/run`, on ad4af7a, which
+changes documents, the pending list, the datasheet script's naming of its
+run and the extraction step's code (the same netlist written), ended with
+exit 0 after 41 minutes with every row's value equal to these. The driver's rows are simulated on Magic's
 extraction of the drawn core (`extracted core`), each device with its
 extracted geometry and the post-layout model setting, with the preamp,
 bias replica, op-amp and cascode rail from their schematics, the control
