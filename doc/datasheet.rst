@@ -252,7 +252,8 @@ Stability
 
 In the run of the results tables mu stays at or above 1.013 in both ranges
 at the three corners from 0.1 to 20 GHz, so the driver is unconditionally
-stable there. The ``mu`` testbench drives the input and then the output,
+stable there as a differential two-port. The testbench does not see the
+common mode, whose preamp loop is covered below. The ``mu`` testbench drives the input and then the output,
 each with the other port terminated in 100 Ω differential, and prints the
 smallest Edwards-Sinsky factors mu and mu' (rows ``stability_high`` and
 ``stability_low``, at least 1). It sweeps 0.1 to 20 GHz by decades and 1.5
@@ -269,8 +270,8 @@ The preamp's feedback loop is shown separately (``preamp_stability``) in
 differential and common mode, with the source's centre grounded and
 floating. The loop is local to each common-source device, since the
 feedback resistor runs from its drain. In common mode with a floating
-source its loop gain rises towards 0 dB at the top of the sweep (-0.07 to
--0.04 dB at 20 GHz at the three corners), so that margin is thin; see
+source its loop gain rises towards 0 dB at the top of the sweep (-0.08 to
+-0.05 dB at the three corners), so that margin is thin; see
 Crossings of the corners. A 20 Ω, 7 pF snubber at each gate junction damps
 the common-mode resonance of the preamp's load with the gates.
 
