@@ -1592,8 +1592,8 @@ cases (ac dev runs), the lowest at slow devices with best-case passives at
 The preamp's feedback loop is now local to each common-source device. In
 common mode with a floating source its Tian loop gain rises towards 0 dB
 at the top of the sweep, -0.05 to -0.08 dB at the three corners in the
-clean-clone CI run on ad4af7a, with the phase near -165 degrees at 20 GHz. A sweep to 100 GHz at tt crossed 0 dB
-only at 95 GHz. The row reads 180 degrees, but the margin there is thin,
+clean-clone CI run on ad4af7a, with the phase near -165 degrees at 20 GHz.
+A sweep to 100 GHz at tt crossed 0 dB only at 95 GHz. The row reads 180 degrees, but the margin there is thin,
 and it lies where the devices have little gain.
 
 With this preamp the operating point of the ac bench failed to converge at
